@@ -1,0 +1,39 @@
+# gunlay and the compute-in-memory column
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIGURATIONS := signoff/gunlay.toml
+
+.PHONY: all layouts test pytest signoff pending clean
+
+all: layouts
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+layouts: $(VENV)/installed
+	$(PY) -m gunlay.build build
+
+test: layouts pytest signoff pending
+
+pytest: $(VENV)/installed
+	$(PY) -m pytest -v
+
+# run every configuration, and fail on the first that fails
+signoff: layouts
+	@for configuration in $(CONFIGURATIONS); do \
+	  echo "signoff run $$configuration"; \
+	  $(SIGNOFF) run $$configuration || exit 1; \
+	done
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+"""gunlay, a layout library for SKY130."""
+
+from .drawing import Drawing, LayoutError
+from .guard_ring import guard_ring
+from .layers import UnknownKitError, layer_map
+from .transistor import transistor
+
+__all__ = ["Drawing", "LayoutError", "UnknownKitError", "guard_ring", "layer_map", "transistor"]

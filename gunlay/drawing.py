@@ -1,0 +1,62 @@
+"""Cell drawing on a backend."""
+
+from . import rules
+from .backend import get_backend
+from .layers import PIN_LAYERS, layer_map
+
+
+class LayoutError(ValueError):
+    """Raised when a generator is given a parameter it cannot draw."""
+
+
+def check_grid(name, box):
+    """Stop on a box corner off the manufacturing grid."""
+    for value in box:
+        if value % rules.GRID:
+            raise LayoutError(f"{name}: {box} is off the {rules.GRID} nm grid")
+
+
+class Drawing:
+    """One flat cell, drawn in nanometres, with its shapes kept by layer."""
+
+    def __init__(self, name, backend=None, kit="sky130"):
+        self.name = name
+        self.backend = backend or get_backend()
+        self.layers = layer_map(kit)
+        self.cell = self.backend.new_cell(name)
+        self.shapes = {}
+        self.ports = []
+
+    def rect(self, layer, box):
+        x0, y0, x1, y1 = box
+        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        if box[0] == box[2] or box[1] == box[3]:
+            raise LayoutError(f"{self.name}: empty {layer} box {box}")
+        check_grid(f"{self.name} {layer}", box)
+        self.backend.rect(self.cell, self.layers[layer], box)
+        self.shapes.setdefault(layer, []).append(box)
+        return box
+
+    def pin(self, name, layer, box):
+        """Draw a pin shape with its label on the pin layer of a routing layer."""
+        pin_layer = PIN_LAYERS[layer]
+        self.rect(pin_layer, box)
+        x = (box[0] + box[2]) // 2
+        y = (box[1] + box[3]) // 2
+        self.backend.label(self.cell, self.layers[pin_layer], name, x - x % rules.GRID, y - y % rules.GRID)
+        self.ports.append(name)
+
+    def extent(self, layers):
+        """Return the bounding box of the shapes on the layers given."""
+        boxes = [box for layer in layers for box in self.shapes.get(layer, [])]
+        if not boxes:
+            return None
+        return (
+            min(box[0] for box in boxes),
+            min(box[1] for box in boxes),
+            max(box[2] for box in boxes),
+            max(box[3] for box in boxes),
+        )
+
+    def write(self, path):
+        self.backend.write(self.cell, str(path))

@@ -1,0 +1,72 @@
+"""Guard rings."""
+
+from . import rules
+from .contacts import fit, grid
+from .drawing import LayoutError
+
+KINDS = {"ptap": "psdm", "ntap": "nsdm"}
+WIDTH = 290
+CORNER_CLEARANCE = 80
+
+# Space licons like mcons, so that both rows share one pitch.
+CONTACT_SPACE = max(rules.LICON_2_SPACE, rules.MCON_2_SPACE)
+
+
+def bands(inner, outer):
+    """Return the four sides of a ring as boxes: bottom, top, left, right."""
+    return [
+        (outer[0], outer[1], outer[2], inner[1]),
+        (outer[0], inner[3], outer[2], outer[3]),
+        (outer[0], inner[1], inner[0], inner[3]),
+        (inner[2], inner[1], outer[2], inner[3]),
+    ]
+
+
+def grow(box, amount):
+    return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
+
+
+def guard_ring(drawing, inner, kind, width=WIDTH, pin="B"):
+    """Draw a closed tap ring with li1 and met1 straps around a box.
+
+    The ring's tap starts at the inner box. The return value is the box that the
+    implant of the ring leaves free inside, for the devices' own implant.
+    """
+    if kind not in KINDS:
+        raise LayoutError(f"kind: {kind!r} is not a guard ring kind; choose ptap or ntap")
+    contact_room = rules.LICON_1_SIZE + 2 * rules.LICON_5C_DIFF_ENCLOSURE_ONE_WAY
+    if width < contact_room or width % rules.GRID:
+        raise LayoutError(f"width: a guard ring needs at least {contact_room} nm on the {rules.GRID} nm grid, not {width}")
+    if inner[2] - inner[0] < 2 * CORNER_CLEARANCE + rules.MCON_1_SIZE or inner[3] - inner[1] < 2 * CORNER_CLEARANCE + rules.MCON_1_SIZE:
+        raise LayoutError(f"inner: the box {inner} is too small for a guard ring")
+    outer = grow(inner, width)
+
+    # tap, li1 and met1 bands
+    for band in bands(inner, outer):
+        drawing.rect("tap", band)
+        drawing.rect("li1", band)
+        drawing.rect("met1", band)
+
+    # implant over the tap
+    implant = KINDS[kind]
+    implant_inner = grow(inner, -rules.NSD_DIFF_ENCLOSURE)
+    for band in bands(implant_inner, grow(outer, rules.NSD_DIFF_ENCLOSURE)):
+        drawing.rect(implant, band)
+
+    # well around an n-tap ring
+    if kind == "ntap":
+        drawing.rect("nwell", grow(outer, rules.NWELL_NTAP_ENCLOSURE))
+
+    # licon and mcon rows, kept clear of the corners
+    across = (width - rules.LICON_1_SIZE) // 2
+    across -= across % rules.GRID
+    xs = fit(inner[0], inner[2], rules.LICON_1_SIZE, CONTACT_SPACE, CORNER_CLEARANCE)
+    ys = fit(inner[1], inner[3], rules.LICON_1_SIZE, CONTACT_SPACE, CORNER_CLEARANCE)
+    for layer in ("licon", "mcon"):
+        grid(drawing, layer, xs, [outer[1] + across, inner[3] + across], rules.LICON_1_SIZE)
+        grid(drawing, layer, [outer[0] + across, inner[2] + across], ys, rules.LICON_1_SIZE)
+
+    # body pin on the bottom band
+    if pin:
+        drawing.pin(pin, "met1", (inner[0], outer[1], inner[2], inner[1]))
+    return implant_inner
