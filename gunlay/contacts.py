@@ -3,6 +3,9 @@
 from . import rules
 from .drawing import LayoutError
 
+# Space licons like mcons, so that both rows share one pitch.
+SPACE = max(rules.LICON_2_SPACE, rules.MCON_2_SPACE)
+
 
 def fit(start, stop, size, space, enclosure):
     """Return the lower edges of the contacts that fit in a span, centred."""

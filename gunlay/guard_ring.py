@@ -1,15 +1,12 @@
 """Guard rings."""
 
 from . import rules
-from .contacts import fit, grid
+from .contacts import SPACE, fit, grid
 from .drawing import LayoutError
 
 KINDS = {"ptap": "psdm", "ntap": "nsdm"}
 WIDTH = 290
 CORNER_CLEARANCE = 80
-
-# Space licons like mcons, so that both rows share one pitch.
-CONTACT_SPACE = max(rules.LICON_2_SPACE, rules.MCON_2_SPACE)
 
 
 def bands(inner, outer):
@@ -41,32 +38,32 @@ def guard_ring(drawing, inner, kind, width=WIDTH, pin="B"):
         raise LayoutError(f"inner: the box {inner} is too small for a guard ring")
     outer = grow(inner, width)
 
-    # tap, li1 and met1 bands
+    # draw tap, li1 and met1 bands
     for band in bands(inner, outer):
         drawing.rect("tap", band)
         drawing.rect("li1", band)
         drawing.rect("met1", band)
 
-    # implant over the tap
+    # cover the tap with its implant
     implant = KINDS[kind]
     implant_inner = grow(inner, -rules.NSD_DIFF_ENCLOSURE)
     for band in bands(implant_inner, grow(outer, rules.NSD_DIFF_ENCLOSURE)):
         drawing.rect(implant, band)
 
-    # well around an n-tap ring
+    # put an n-tap ring in its well
     if kind == "ntap":
         drawing.rect("nwell", grow(outer, rules.NWELL_NTAP_ENCLOSURE))
 
-    # licon and mcon rows, kept clear of the corners
+    # place contact rows clear of the corners
     across = (width - rules.LICON_1_SIZE) // 2
     across -= across % rules.GRID
-    xs = fit(inner[0], inner[2], rules.LICON_1_SIZE, CONTACT_SPACE, CORNER_CLEARANCE)
-    ys = fit(inner[1], inner[3], rules.LICON_1_SIZE, CONTACT_SPACE, CORNER_CLEARANCE)
+    xs = fit(inner[0], inner[2], rules.LICON_1_SIZE, SPACE, CORNER_CLEARANCE)
+    ys = fit(inner[1], inner[3], rules.LICON_1_SIZE, SPACE, CORNER_CLEARANCE)
     for layer in ("licon", "mcon"):
         grid(drawing, layer, xs, [outer[1] + across, inner[3] + across], rules.LICON_1_SIZE)
         grid(drawing, layer, [outer[0] + across, inner[2] + across], ys, rules.LICON_1_SIZE)
 
-    # body pin on the bottom band
+    # label the body on the bottom band
     if pin:
         drawing.pin(pin, "met1", (inner[0], outer[1], inner[2], inner[1]))
     return implant_inner

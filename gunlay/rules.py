@@ -1,49 +1,35 @@
 """SKY130 rule numbers."""
 
+import math
+
 # All values are in nanometres. Each name carries the rule it comes from.
 
 GRID = 5
 
 # diffusion and tap
-DIFFTAP_1_WIDTH = 150
 DIFFTAP_2_GATE_WIDTH = 420
 DIFFTAP_3_SPACE = 270
 DIFFTAP_NFET_TO_PTAP = 270
-NSD_10B_TAP_AREA = 70110
-
-# wells
-NWELL_1_WIDTH = 840
-NWELL_2A_SPACE = 1270
-NWELL_PDIFF_ENCLOSURE = 180
 NWELL_NTAP_ENCLOSURE = 180
-NWELL_NDIFF_SPACE = 340
-NWELL_PTAP_SPACE = 130
 
 # poly
 POLY_1A_WIDTH = 150
 POLY_2_SPACE = 210
-POLY_4_DIFF_SPACE = 75
 POLY_7_DIFF_OVERHANG = 250
 POLY_8_GATE_EXTENSION = 130
 
 # licon
 LICON_1_SIZE = 170
 LICON_2_SPACE = 170
-LICON_5A_DIFF_ENCLOSURE = 40
 LICON_5C_DIFF_ENCLOSURE_ONE_WAY = 60
-LICON_7_TAP_ENCLOSURE_ONE_WAY = 120
 LICON_8_POLY_ENCLOSURE = 50
 LICON_8A_POLY_ENCLOSURE_ONE_WAY = 80
 LICON_11_GATE_SPACE = 55
 LICON_14_POLY_CONTACT_TO_DIFF = 190
 LICON_POLY_CONTACT_TO_PDIFF = 235
-NPC_1_WIDTH = 270
-NPC_2_SPACE = 270
 NPC_POLY_CONTACT_ENCLOSURE = 100
 
 # implants
-NSDM_2_WIDTH = 380
-NSDM_1_SPACE = 380
 NSD_DIFF_ENCLOSURE = 125
 
 # local interconnect
@@ -55,29 +41,17 @@ LI_6_AREA = 56100
 # mcon and metal 1
 MCON_1_SIZE = 170
 MCON_2_SPACE = 190
-MET1_1_WIDTH = 140
 MET1_2_SPACE = 140
 MET1_4_MCON_ENCLOSURE = 30
 MET1_5_MCON_ENCLOSURE_ONE_WAY = 60
 MET1_6_AREA = 83000
 
-# via and metal 2
-VIA_1A_SIZE = 150
-VIA_2_SPACE = 170
-VIA_4A_MET1_ENCLOSURE = 55
-VIA_5A_MET1_ENCLOSURE_ONE_WAY = 85
-MET2_1_WIDTH = 140
-MET2_2_SPACE = 140
-MET2_4_VIA_ENCLOSURE = 55
-MET2_5_VIA_ENCLOSURE_ONE_WAY = 85
-MET2_6_AREA = 67600
-
-# device models that the generators draw
+# devices that the generators draw
 DEVICES = ("nfet_01v8", "pfet_01v8")
-MIN_LENGTH = {"nfet_01v8": 150, "pfet_01v8": 150}
-MIN_WIDTH = {"nfet_01v8": 420, "pfet_01v8": 420}
+MIN_LENGTH = {device: POLY_1A_WIDTH for device in DEVICES}
+MIN_WIDTH = {device: DIFFTAP_2_GATE_WIDTH for device in DEVICES}
 
 
 def snap(value):
     """Round a length in nanometres up to the manufacturing grid."""
-    return -(-int(round(value)) // GRID) * GRID
+    return math.ceil(round(value, 6) / GRID) * GRID

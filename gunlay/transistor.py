@@ -3,21 +3,27 @@
 from dataclasses import dataclass
 
 from . import rules
-from .contacts import fit, grid
+from .contacts import SPACE, fit, grid
 from .drawing import Drawing, LayoutError
-from .guard_ring import guard_ring
+from .guard_ring import grow, guard_ring
 from .netlist import mosfet, subcircuit
 
 GATE_SIDES = ("bottom", "both")
 PORTS = ("D", "G", "S", "B")
+CONTACT = rules.LICON_1_SIZE
 
-# Space licons like mcons, so that both share one pitch.
-CONTACT_SPACE = max(rules.LICON_2_SPACE, rules.MCON_2_SPACE)
+# met1 pad on a gate strap, wide enough for its mcon and tall enough for its area
+PAD_HALF_WIDTH = CONTACT // 2 + rules.MET1_4_MCON_ENCLOSURE
+PAD_HEIGHT = rules.snap(rules.MET1_6_AREA / (2 * PAD_HALF_WIDTH) / 2) * 2
 
-# poly contact row, measured from the diffusion edge
-POLY_CONTACT_GAP = 260
-# metal bus height
-BUS = 230
+# Keep the poly contact row far enough from the diffusion that the gate pad
+# clears the met1 of the diffusion columns, which start at the diffusion edge.
+POLY_CONTACT_GAP = rules.snap(max(
+    rules.LICON_POLY_CONTACT_TO_PDIFF,
+    rules.LICON_14_POLY_CONTACT_TO_DIFF,
+    PAD_HEIGHT // 2 - CONTACT // 2 + rules.MET1_2_SPACE,
+))
+BUS_HEIGHT = 230
 
 
 @dataclass
@@ -61,39 +67,40 @@ def cell_name(device, width, length, fingers, gate_contacts):
     return name + ("_g2" if gate_contacts == "both" else "")
 
 
-def draw_gate_contacts(drawing, gate_left, gate_right, y_low, pad_x):
-    """Draw a poly bar with its contacts, li1 strap and one met1 pad above y_low."""
-    size = rules.LICON_1_SIZE
+def draw_gate_contacts(drawing, gate_left, gate_right, contact_y, pad_x):
+    """Draw a poly bar with a contact row at contact_y, its li1 strap and a met1 pad.
+
+    Return the pad, which sits at pad_x.
+    """
+    # widen the bar where the gates are too narrow for one contact
     centre = (gate_left + gate_right) // 2
-    half = size // 2 + rules.LICON_8A_POLY_ENCLOSURE_ONE_WAY
+    half = CONTACT // 2 + rules.LICON_8A_POLY_ENCLOSURE_ONE_WAY
     bar_left = min(gate_left, centre - half - centre % rules.GRID)
     bar_right = max(gate_right, bar_left + 2 * half)
-    xs = fit(bar_left, bar_right, size, CONTACT_SPACE, rules.LICON_8A_POLY_ENCLOSURE_ONE_WAY)
     enclosure = rules.LICON_8_POLY_ENCLOSURE
-    drawing.rect("poly", (bar_left, y_low, bar_right, y_low + size + 2 * enclosure))
-    contact_y = y_low + enclosure
-    grid(drawing, "licon", xs, [contact_y], size)
+    drawing.rect("poly", (bar_left, contact_y - enclosure, bar_right, contact_y + CONTACT + enclosure))
 
-    # npc over the poly contacts
+    # contact the bar under npc
+    xs = fit(bar_left, bar_right, CONTACT, SPACE, rules.LICON_8A_POLY_ENCLOSURE_ONE_WAY)
+    grid(drawing, "licon", xs, [contact_y], CONTACT)
     npc = rules.NPC_POLY_CONTACT_ENCLOSURE
-    drawing.rect("npc", (xs[0] - npc, contact_y - npc, xs[-1] + size + npc, contact_y + size + npc))
+    drawing.rect("npc", (xs[0] - npc, contact_y - npc, xs[-1] + CONTACT + npc, contact_y + CONTACT + npc))
 
-    # li1 strap out to the pad
-    strap = (rules.LI_6_AREA // rules.LI_1_WIDTH - size) // 2 + rules.GRID
+    # strap the contacts out to the pad in li1
+    strap = rules.snap((rules.LI_6_AREA / rules.LI_1_WIDTH - CONTACT) / 2 + 1)
     drawing.rect("li1", (
-        min(xs[0] - strap, pad_x - size // 2),
+        min(xs[0] - strap, pad_x - CONTACT // 2),
         contact_y,
-        max(xs[-1] + size + strap, pad_x + size // 2),
-        contact_y + size,
+        max(xs[-1] + CONTACT + strap, pad_x + CONTACT // 2),
+        contact_y + CONTACT,
     ))
 
-    # mcon and met1 pad
-    grid(drawing, "mcon", [pad_x - size // 2], [contact_y], size)
-    pad_half = size // 2 + rules.MET1_4_MCON_ENCLOSURE
-    pad_height = -(-rules.MET1_6_AREA // (2 * pad_half))
-    pad_height += -pad_height % (2 * rules.GRID)
-    middle = contact_y + size // 2
-    return (pad_x - pad_half, middle - pad_height // 2, pad_x + pad_half, middle + pad_height // 2)
+    # drop an mcon to the met1 pad
+    grid(drawing, "mcon", [pad_x - CONTACT // 2], [contact_y], CONTACT)
+    middle = contact_y + CONTACT // 2
+    pad = (pad_x - PAD_HALF_WIDTH, middle - PAD_HEIGHT // 2, pad_x + PAD_HALF_WIDTH, middle + PAD_HEIGHT // 2)
+    drawing.rect("met1", pad)
+    return pad
 
 
 def transistor(device, w, l, fingers=1, gate_contacts="bottom", name=None, backend=None):
@@ -108,63 +115,61 @@ def transistor(device, w, l, fingers=1, gate_contacts="bottom", name=None, backe
     check_parameters(device, width, length, fingers, gate_contacts)
     name = name or cell_name(device, width, length, fingers, gate_contacts)
     drawing = Drawing(name, backend=backend)
-    size = rules.LICON_1_SIZE
 
-    # gate and diffusion columns along x
-    edge = rules.snap(rules.LICON_11_GATE_SPACE + size + rules.LICON_5C_DIFF_ENCLOSURE_ONE_WAY)
-    inner = 2 * rules.LICON_11_GATE_SPACE + size
-    gates = [edge + i * (length + inner) for i in range(fingers)]
-    diff_right = gates[-1] + length + edge
-    columns = [edge - rules.LICON_11_GATE_SPACE - size // 2] + [
-        gate + length + rules.LICON_11_GATE_SPACE + size // 2 for gate in gates
+    # place gates and diffusion columns along x
+    edge = rules.snap(max(
+        rules.POLY_7_DIFF_OVERHANG,
+        rules.LICON_11_GATE_SPACE + CONTACT + rules.LICON_5C_DIFF_ENCLOSURE_ONE_WAY,
+    ))
+    between = max(rules.POLY_2_SPACE, 2 * rules.LICON_11_GATE_SPACE + CONTACT)
+    gates = [edge + i * (length + between) for i in range(fingers)]
+    columns = [edge - rules.LICON_11_GATE_SPACE - CONTACT // 2] + [
+        gate + length + rules.LICON_11_GATE_SPACE + CONTACT // 2 for gate in gates
     ]
-    drawing.rect("diff", (0, 0, diff_right, width))
+    drawing.rect("diff", (0, 0, gates[-1] + length + edge, width))
 
-    # diffusion contacts, li1 and met1 columns
-    ys = fit(0, width, size, CONTACT_SPACE, rules.LICON_5C_DIFF_ENCLOSURE_ONE_WAY)
-    contact_low, contact_high = ys[0], ys[-1] + size
+    # contact every diffusion column
+    ys = fit(0, width, CONTACT, SPACE, rules.LICON_5C_DIFF_ENCLOSURE_ONE_WAY)
+    contact_low, contact_high = ys[0], ys[-1] + CONTACT
     li_over = rules.LI_5_LICON_ENCLOSURE_ONE_WAY + 2 * rules.GRID
-    metal_half = size // 2 + rules.MET1_4_MCON_ENCLOSURE
-    metal_over = rules.MET1_5_MCON_ENCLOSURE_ONE_WAY
     for x in columns:
-        grid(drawing, "licon", [x - size // 2], ys, size)
-        grid(drawing, "mcon", [x - size // 2], ys, size)
-        drawing.rect("li1", (x - size // 2, contact_low - li_over, x + size // 2, contact_high + li_over))
+        grid(drawing, "licon", [x - CONTACT // 2], ys, CONTACT)
+        grid(drawing, "mcon", [x - CONTACT // 2], ys, CONTACT)
+        drawing.rect("li1", (x - CONTACT // 2, contact_low - li_over, x + CONTACT // 2, contact_high + li_over))
 
-    # gate contacts below, and above too for both sides
-    gate_low = -POLY_CONTACT_GAP - size - rules.LICON_8_POLY_ENCLOSURE
-    bottom_pad = draw_gate_contacts(drawing, gates[0], gates[-1] + length, gate_low, columns[1])
-    poly_low = gate_low
+    # contact the gates below, and above too for both sides
+    gate_right = gates[-1] + length
+    bottom_row = -POLY_CONTACT_GAP - CONTACT
+    bottom_pad = draw_gate_contacts(drawing, gates[0], gate_right, bottom_row, columns[1])
+    drawing.pin("G", "met1", bottom_pad)
+    poly_low = bottom_row - rules.LICON_8_POLY_ENCLOSURE
     poly_high = width + rules.POLY_8_GATE_EXTENSION
     top_pad = None
     if gate_contacts == "both":
-        top_low = width + POLY_CONTACT_GAP - rules.LICON_8_POLY_ENCLOSURE
-        top_pad = draw_gate_contacts(drawing, gates[0], gates[-1] + length, top_low, columns[0])
-        poly_high = top_low + size + 2 * rules.LICON_8_POLY_ENCLOSURE
+        top_row = width + POLY_CONTACT_GAP
+        top_pad = draw_gate_contacts(drawing, gates[0], gate_right, top_row, columns[0])
+        poly_high = top_row + CONTACT + rules.LICON_8_POLY_ENCLOSURE
     for gate in gates:
         drawing.rect("poly", (gate, poly_low, gate + length, poly_high))
-    drawing.rect("met1", bottom_pad)
-    drawing.pin("G", "met1", bottom_pad)
-    if top_pad:
-        drawing.rect("met1", top_pad)
 
-    # source bus below, drain bus above
+    # run sources to a bus below and drains to one above
+    metal_half = CONTACT // 2 + rules.MET1_4_MCON_ENCLOSURE
+    metal_over = rules.MET1_5_MCON_ENCLOSURE_ONE_WAY
     source_top = bottom_pad[1] - rules.MET1_2_SPACE
-    drain_bottom = max(width + rules.POLY_8_GATE_EXTENSION, (top_pad or bottom_pad)[3]) + rules.MET1_2_SPACE
-    drain_bottom += -drain_bottom % rules.GRID
+    drain_bottom = max(poly_high, (top_pad or bottom_pad)[3]) + rules.MET1_2_SPACE
     sources = columns[0::2]
     drains = columns[1::2]
     for x in sources:
         drawing.rect("met1", (x - metal_half, source_top, x + metal_half, contact_high + metal_over))
     for x in drains:
         drawing.rect("met1", (x - metal_half, contact_low - metal_over, x + metal_half, drain_bottom))
-    source_bus = (sources[0] - metal_half, source_top - BUS, sources[-1] + metal_half, source_top)
-    drain_bus = (drains[0] - metal_half, drain_bottom, drains[-1] + metal_half, drain_bottom + BUS)
+    source_bus = (sources[0] - metal_half, source_top - BUS_HEIGHT, sources[-1] + metal_half, source_top)
+    drain_bus = (drains[0] - metal_half, drain_bottom, drains[-1] + metal_half, drain_bottom + BUS_HEIGHT)
     for pin, bus in (("S", source_bus), ("D", drain_bus)):
         drawing.rect("met1", bus)
         drawing.pin(pin, "met1", bus)
 
-    # guard ring clear of every layer of the device
+    # ring the device clear of each of its layers
     clearances = {
         "diff": rules.DIFFTAP_NFET_TO_PTAP,
         "poly": rules.DIFFTAP_3_SPACE,
@@ -172,20 +177,18 @@ def transistor(device, w, l, fingers=1, gate_contacts="bottom", name=None, backe
         "li1": rules.LI_3_SPACE,
         "met1": rules.MET1_2_SPACE,
     }
-    boxes = [drawing.extent([layer]) for layer in clearances]
+    keep_out = [grow(drawing.extent([layer]), space) for layer, space in clearances.items()]
     ring_inner = (
-        min(box[0] - space for box, space in zip(boxes, clearances.values())),
-        min(box[1] - space for box, space in zip(boxes, clearances.values())),
-        max(box[2] + space for box, space in zip(boxes, clearances.values())),
-        max(box[3] + space for box, space in zip(boxes, clearances.values())),
+        min(box[0] for box in keep_out),
+        min(box[1] for box in keep_out),
+        max(box[2] for box in keep_out),
+        max(box[3] for box in keep_out),
     )
-    ring_inner = tuple(value - value % rules.GRID if i < 2 else rules.snap(value) for i, value in enumerate(ring_inner))
     ring_kind = "ptap" if device == "nfet_01v8" else "ntap"
     implant_box = guard_ring(drawing, ring_inner, ring_kind)
     drawing.rect("nsdm" if device == "nfet_01v8" else "psdm", implant_box)
 
-    # netlist from the same parameters
+    # write the netlist from the same parameters
     line = mosfet("M1", "D", "G", "S", "B", device, width * fingers, length, fingers)
     title = f"{device} W={width / 1000:g} L={length / 1000:g} fingers={fingers} in its guard ring, written by gunlay"
-    netlist = subcircuit(name, PORTS, [line], title)
-    return Cell(name, drawing, netlist)
+    return Cell(name, drawing, subcircuit(name, PORTS, [line], title))
