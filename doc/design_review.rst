@@ -3,9 +3,9 @@ Design review
 
 The review of the plan covers the plan of the compute-in-memory column, which
 is the 16-cell weight column with its virtual-ground read-out and the gunlay
-layout library. It worked concrete cases through the plan at the worst corner
-by hand calculation and kept only faults that it could show with a failing
-case.
+layout library. It worked concrete cases through the plan at the worst corner,
+by reading and hand calculation, and kept only faults that it could show with
+a failing case.
 
 None of the benches, block layouts or faults exist in the repository yet.
 Where the last column of a table names a bench or a fault, it is the one of
@@ -178,8 +178,8 @@ Second review of the plan
 
 The second review of the plan read the fixed plan again and found the three
 cases below. They come from reading the plan, and nothing was simulated. The
-arithmetic of each case was redone by hand calculation and holds for the plan
-as it stands. None of the parts concerned is built yet, so each fix is to be
+arithmetic of each case was redone, and each holds for the plan as it
+stands. None of the parts concerned is built yet, so each fix is to be
 adopted before its part is drawn or its bench is written. In particular, you
 should not take the conversion timing of the plan into a bench before Reset is
 lengthened as case 2 describes.

@@ -1,6 +1,6 @@
 """SKY130 layer map."""
 
-# GDS layer and datatype of every layer the generators draw
+# GDS layer and datatype of each drawing and pin layer
 SKY130_LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -11,28 +11,22 @@ SKY130_LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "li1": (67, 20),
-    "li1_label": (67, 5),
     "li1_pin": (67, 16),
     "mcon": (67, 44),
     "met1": (68, 20),
-    "met1_label": (68, 5),
     "met1_pin": (68, 16),
     "via": (68, 44),
     "met2": (69, 20),
-    "met2_label": (69, 5),
     "met2_pin": (69, 16),
     "via2": (69, 44),
     "met3": (70, 20),
-    "met3_label": (70, 5),
     "met3_pin": (70, 16),
     "via3": (70, 44),
     "met4": (71, 20),
-    "met4_label": (71, 5),
     "met4_pin": (71, 16),
     "via4": (71, 44),
     "met5": (72, 20),
     "capm": (89, 44),
-    "boundary": (235, 4),
 }
 
 # Pin layer of each routing layer

@@ -73,9 +73,8 @@ Set `GUNLAY_BACKEND=gdstk` to draw with gdstk while gdsfactory is installed.
 
 `signoff/gunlay.toml` lists the primitives at the sizes in `gunlay/library.py` and
 includes the locked limits in `signoff/gunlay.limits.toml`. Each cell must pass DRC on
-both decks, LVS with device sizes, and extraction. The locked files are copied from
-the lead's lock with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run`
-compares them with the lock itself.
+both decks, LVS with device sizes, and extraction. The limits files are copies of the
+locked specification, and `signoff run` compares them with the lock itself.
 
 `signoff/pending` is the one list of what is not met or not built yet. A row is
 dropped on the day its item is met or built.
