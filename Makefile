@@ -33,7 +33,7 @@ signoff: layouts
 
 pending:
 	@echo "Open items in signoff/pending:"
-	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || echo "(none)"
 
 clean:
 	rm -rf build
