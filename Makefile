@@ -32,6 +32,7 @@ signoff: layouts
 	done
 
 pending:
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "Open items in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || echo "(none)"
 

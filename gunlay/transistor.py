@@ -12,9 +12,9 @@ GATE_SIDES = ("bottom", "both")
 PORTS = ("D", "G", "S", "B")
 CONTACT = rules.LICON_1_SIZE
 
-# met1 pad on a gate strap, wide enough for its mcon and tall enough for its area
-PAD_HALF_WIDTH = CONTACT // 2 + rules.MET1_4_MCON_ENCLOSURE
-PAD_HEIGHT = rules.snap(rules.MET1_6_AREA / (2 * PAD_HALF_WIDTH) / 2) * 2
+# met1 over one column of mcons, and a gate pad tall enough for its area
+METAL_HALF_WIDTH = CONTACT // 2 + rules.MET1_4_MCON_ENCLOSURE
+PAD_HEIGHT = 2 * rules.snap(rules.MET1_6_AREA / (4 * METAL_HALF_WIDTH))
 
 # Keep the poly contact row far enough from the diffusion that the gate pad
 # clears the met1 of the diffusion columns, which start at the diffusion edge.
@@ -42,7 +42,7 @@ def to_nm(name, value):
     """Convert a length in micrometres to nanometres on the grid."""
     try:
         nanometres = round(float(value) * 1000)
-    except (TypeError, ValueError):
+    except (TypeError, ValueError, OverflowError):
         raise LayoutError(f"{name}: {value!r} is not a length in um") from None
     if abs(float(value) * 1000 - nanometres) > 1e-6 or nanometres % rules.GRID:
         raise LayoutError(f"{name}: {value} um is off the {rules.GRID} nm grid")
@@ -86,7 +86,8 @@ def draw_gate_contacts(drawing, gate_left, gate_right, contact_y, pad_x):
     npc = rules.NPC_POLY_CONTACT_ENCLOSURE
     drawing.rect("npc", (xs[0] - npc, contact_y - npc, xs[-1] + CONTACT + npc, contact_y + CONTACT + npc))
 
-    # strap the contacts out to the pad in li1
+    # Strap the contacts out to the pad in li1, a grid step over the least area,
+    # because the deck flags an area equal to the rule.
     strap = rules.snap((rules.LI_6_AREA / rules.LI_1_WIDTH - CONTACT) / 2 + 1)
     drawing.rect("li1", (
         min(xs[0] - strap, pad_x - CONTACT // 2),
@@ -98,7 +99,7 @@ def draw_gate_contacts(drawing, gate_left, gate_right, contact_y, pad_x):
     # drop an mcon to the met1 pad
     grid(drawing, "mcon", [pad_x - CONTACT // 2], [contact_y], CONTACT)
     middle = contact_y + CONTACT // 2
-    pad = (pad_x - PAD_HALF_WIDTH, middle - PAD_HEIGHT // 2, pad_x + PAD_HALF_WIDTH, middle + PAD_HEIGHT // 2)
+    pad = (pad_x - METAL_HALF_WIDTH, middle - PAD_HEIGHT // 2, pad_x + METAL_HALF_WIDTH, middle + PAD_HEIGHT // 2)
     drawing.rect("met1", pad)
     return pad
 
@@ -153,18 +154,17 @@ def transistor(device, w, l, fingers=1, gate_contacts="bottom", name=None, backe
         drawing.rect("poly", (gate, poly_low, gate + length, poly_high))
 
     # run sources to a bus below and drains to one above
-    metal_half = CONTACT // 2 + rules.MET1_4_MCON_ENCLOSURE
     metal_over = rules.MET1_5_MCON_ENCLOSURE_ONE_WAY
     source_top = bottom_pad[1] - rules.MET1_2_SPACE
     drain_bottom = max(poly_high, (top_pad or bottom_pad)[3]) + rules.MET1_2_SPACE
     sources = columns[0::2]
     drains = columns[1::2]
     for x in sources:
-        drawing.rect("met1", (x - metal_half, source_top, x + metal_half, contact_high + metal_over))
+        drawing.rect("met1", (x - METAL_HALF_WIDTH, source_top, x + METAL_HALF_WIDTH, contact_high + metal_over))
     for x in drains:
-        drawing.rect("met1", (x - metal_half, contact_low - metal_over, x + metal_half, drain_bottom))
-    source_bus = (sources[0] - metal_half, source_top - BUS_HEIGHT, sources[-1] + metal_half, source_top)
-    drain_bus = (drains[0] - metal_half, drain_bottom, drains[-1] + metal_half, drain_bottom + BUS_HEIGHT)
+        drawing.rect("met1", (x - METAL_HALF_WIDTH, contact_low - metal_over, x + METAL_HALF_WIDTH, drain_bottom))
+    source_bus = (sources[0] - METAL_HALF_WIDTH, source_top - BUS_HEIGHT, sources[-1] + METAL_HALF_WIDTH, source_top)
+    drain_bus = (drains[0] - METAL_HALF_WIDTH, drain_bottom, drains[-1] + METAL_HALF_WIDTH, drain_bottom + BUS_HEIGHT)
     for pin, bus in (("S", source_bus), ("D", drain_bus)):
         drawing.rect("met1", bus)
         drawing.pin(pin, "met1", bus)
