@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGURATIONS := signoff/gunlay.toml
 
-.PHONY: all layouts test pytest signoff pending clean
+.PHONY: all layouts test pytest check-matching signoff pending clean
 
 all: layouts
 
@@ -19,10 +19,14 @@ $(VENV)/installed: pyproject.toml
 layouts: $(VENV)/installed
 	$(PY) -m gunlay.build build
 
-test: layouts pytest signoff pending
+test: layouts pytest check-matching signoff pending
 
 pytest: $(VENV)/installed
 	$(PY) -m pytest -v
+
+# run the matching checks on every cell with a matched group
+check-matching: layouts
+	$(PY) -m gunlay.checks $$($(PY) -m gunlay.library matched)
 
 # run every configuration, and fail on the first that fails
 signoff: layouts

@@ -3,6 +3,8 @@
 from .drawing import Drawing, LayoutError
 from .guard_ring import guard_ring
 from .layers import UnknownKitError, layer_map
+from .mirror import mirror
+from .pair import pair
 from .transistor import transistor
 
-__all__ = ["Drawing", "LayoutError", "UnknownKitError", "guard_ring", "layer_map", "transistor"]
+__all__ = ["Drawing", "LayoutError", "UnknownKitError", "guard_ring", "layer_map", "mirror", "pair", "transistor"]

@@ -46,6 +46,13 @@ class Drawing:
         self.backend.label(self.cell, self.layers[pin_layer], name, x - x % rules.GRID, y - y % rules.GRID)
         self.ports.append(name)
 
+    def marker(self, name, box):
+        """Mark a matched group with a box and its name on the marker layer."""
+        self.rect("marker", box)
+        x = (box[0] + box[2]) // 2
+        y = (box[1] + box[3]) // 2
+        self.backend.label(self.cell, self.layers["marker"], name, x - x % rules.GRID, y - y % rules.GRID)
+
     def extent(self, layers):
         """Return the bounding box of the shapes on the layers given."""
         boxes = [box for layer in layers for box in self.shapes.get(layer, [])]

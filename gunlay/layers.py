@@ -27,6 +27,9 @@ SKY130_LAYERS = {
     "via4": (71, 44),
     "met5": (72, 20),
     "capm": (89, 44),
+    "cap2m": (97, 44),
+    # areaid.analog, which marks each matched group
+    "marker": (81, 79),
 }
 
 # Pin layer of each routing layer

@@ -6,27 +6,32 @@ import pytest
 
 from gunlay import transistor
 from gunlay.backend import GdsfactoryBackend, GdstkBackend, get_backend
-from gunlay.library import TRANSISTORS
+from gunlay.library import GENERATORS
 
 from layout_compare import labels, xor_differences
 
 
-def cell_id(parameters):
-    return "-".join(str(value) for value in parameters.values())
+CELLS = [(generator, parameters) for generator, sizes in GENERATORS for parameters in sizes]
 
 
-@pytest.mark.parametrize("parameters", TRANSISTORS, ids=cell_id)
-def test_backends_draw_the_same_cell(parameters, tmp_path):
+def cell_id(entry):
+    generator, parameters = entry
+    return "-".join([generator.__name__] + [str(value) for value in parameters.values()])
+
+
+@pytest.mark.parametrize("entry", CELLS, ids=[cell_id(entry) for entry in CELLS])
+def test_backends_draw_the_same_cell(entry, tmp_path):
+    generator, parameters = entry
     paths = []
     for backend in (GdsfactoryBackend(), GdstkBackend()):
-        cell = transistor(**parameters, backend=backend)
+        cell = generator(**parameters, backend=backend)
         path = tmp_path / f"{backend.name}.gds"
         cell.drawing.write(path)
         paths.append(path)
     print(f"xor of {cell.name}: gdsfactory against gdstk", flush=True)
     assert xor_differences(*paths) == {}
     assert labels(paths[0]) == labels(paths[1])
-    assert len(labels(paths[0])) == 4
+    assert len(labels(paths[0])) == len(cell.drawing.ports) + ("marker" in cell.drawing.shapes)
 
 
 def test_xor_sees_one_extra_shape(tmp_path):
