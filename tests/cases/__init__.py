@@ -1,0 +1,1 @@
+"""Test layouts drawn at test time."""
