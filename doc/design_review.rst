@@ -7,7 +7,7 @@ layout library. It worked concrete cases through the plan at the worst corner,
 by reading and hand calculation, and kept only faults that it could show with
 a failing case.
 
-None of the benches, block layouts or faults exist in the repository yet.
+The block's benches, layouts and faults do not exist in the repository yet.
 Where the last column of a table names a bench or a fault, it is the one of
 the Verification section of the plan, and the column says whether it is
 written.
@@ -117,8 +117,11 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - A dummy's gate is on the off rail and its two diffusion terminals are
        on one net, which may be the neighbouring device's terminal. LVS drops
        such a device as a shorted dummy.
-     - Dummies check on the clean pair (must pass) and on the dropped_dummy
-       fault copy (must fail), both not written yet.
+     - The dummies check of ``python -m gunlay.checks``. It passes on every
+       generated pair and mirror in ``test_library_cells_pass_every_check``
+       of tests/test_checks.py, fails on the case with one end dummy missing
+       in ``test_case_past_the_rule_fails_its_check_only``, and catches the
+       dropped_dummy fault of signoff/gunlay.toml.
    * - 9
      - A 1.7/0.15 virtual-ground switch puts about 0.8 fC onto the 28 fF of
        RBL at the sample edge, a step of about -28 mV against the

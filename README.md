@@ -44,10 +44,14 @@ but the configuration is not signed off.
 | Primitive | Function | Parameters | Netlist |
 |---|---|---|---|
 | Multi-finger transistor | `gunlay.transistor` | `device` (nfet_01v8 or pfet_01v8), `w` per finger and `l` in um, `fingers`, `gate_contacts` (bottom or both) | One device with the total W and nf |
+| Common-centroid differential pair | `gunlay.pair` | `device`, `w` per finger, `l`, `units` per side (even), `pattern` (`ABBA` in one row, or `ABBA/BAAB` in two rows) | MA and MB, and one shorted dummy at each end of every row |
+| Cascoded current mirror | `gunlay.mirror` | `device`, `w` per finger, mirror `l`, `cascode_l`, `units` (input, output) | M1 and M2 (mirror), M3 and M4 (cascode), and two shorted dummies |
 | Guard ring | `gunlay.guard_ring` | inner box in nm, `kind` (ptap or ntap), `width` | Wires only |
 
-A transistor cell holds the device inside its guard ring, which is its body contact.
-The pfet and its n-tap ring sit in their own n-well. The ports are labelled on met1.
+Every cell sits inside its guard ring, which is its body contact. A pfet cell and
+its n-tap ring sit in their own n-well.
+
+A transistor cell labels its ports on met1.
 
 | Port | Where |
 |---|---|
@@ -56,18 +60,57 @@ The pfet and its n-tap ring sit in their own n-well. The ports are labelled on m
 | S | met1 bus below the device |
 | B | bottom side of the guard ring |
 
+In the pair, a unit is two fingers around its drain, and neighbouring units share
+the tail S. Each row starts and ends with a dummy finger whose gate is tied to the
+ring and whose two terminals are on the tail. In the two-row pattern the second row
+swaps A and B, and met3 verticals at the sides join the rows.
+
+| Port | Pair | Mirror |
+|---|---|---|
+| DA, DB | drains of side A and B, met2 buses above the row | |
+| GA, GB | gates of side A (contacted below) and B (contacted above), met2 | |
+| S | tail, met2 bus below the row | |
+| IN | | input: drain of M3 and gate of M1 and M2, met2 |
+| OUT | | output: drain of M4, met2 |
+| VC | | cascode gate bias, met2 |
+| B, or VSS and VDD | ring | ring, tied to the sources |
+
+The mirror is a wide-swing cascode. Each unit stacks a mirror and a cascode finger
+on each side of its drain, so the mirror and cascode devices share one diffusion
+strip and one finger width. You feed the cascode gate VC from your own bias. The
+input and output units are interleaved along the row, and mirrored about its middle
+when both counts are even.
+
 A parameter that cannot be drawn (no fingers, a width or length under the rule or off
-the 5 nm grid, an unknown device) raises `gunlay.LayoutError`, whose message begins
-with the parameter's name.
+the 5 nm grid, an unknown device, an odd unit count for the pair) raises
+`gunlay.LayoutError`, whose message begins with the parameter's name.
 
 ```python
 import gunlay
 
-cell = gunlay.transistor("nfet_01v8", w=2, l=0.5, fingers=4)
-cell.write("nfet.gds", "nfet.spice")
+cell = gunlay.pair("nfet_01v8", w=2, l=0.5, units=4, pattern="ABBA/BAAB")
+cell.write("pair.gds", "pair.spice")
 ```
 
 Set `GUNLAY_BACKEND=gdstk` to draw with gdstk while gdsfactory is installed.
+
+## Matching checks
+
+The pair and the mirror mark their matched devices with a box and a name on the
+areaid.analog layer (81/79). `python -m gunlay.checks CELL.gds ...` reads only the
+written GDS and runs four checks on every marked group.
+
+| Check | Rule |
+|---|---|
+| orientation | Every gate of the group runs in the same direction |
+| dummies | Every row of the group ends in a dummy at both ends, with its gate on the off rail (the net of the enclosing tap ring) and its two terminals on one net |
+| metal_over_pair | No met2 or higher shape, and no MIM layer, overlaps the group's diffusion |
+| guard_ring | The tap, li1 and met1 of the ring each form one closed loop around the marked area |
+
+A file that cannot be read, a file without a marker and a marker that does not name
+one group with gates all fail. The command prints a line for each check and group,
+and exits with 1 when anything failed. `make check-matching` runs it on every
+matched cell of the library, and `make test` runs that target.
 
 ## Sign-off
 
@@ -75,6 +118,15 @@ Set `GUNLAY_BACKEND=gdstk` to draw with gdstk while gdsfactory is installed.
 includes the locked limits in `signoff/gunlay.limits.toml`. Each cell must pass DRC on
 both decks, LVS with device sizes, and extraction. The limits files are copies of the
 locked specification, and `signoff run` compares them with the lock itself.
+
+Two planted faults test the matching checks. Each is a patch in `tests/faults/` that
+signoff applies to a copy of the project, and in each copy `make check-matching` must
+fail.
+
+| Fault | Patch | The check must print |
+|---|---|---|
+| dropped_dummy | the pair drops the dummy at the right end of every row | no dummy at the right end |
+| broken_guard_ring | the ring's bottom band stops one grid step short | no closed tap loop around the group |
 
 `signoff/pending` is the one list of what is not met or not built yet. A row is
 dropped on the day its item is met or built.
