@@ -30,7 +30,7 @@ PAIRS = [
 ]
 
 # the mirror bench's cell, and its pfet twin
-MIRROR = {"device": "nfet_01v8", "w": 2, "l": 1, "cascode_l": 0.5, "units": (1, 1)}
+MIRROR = {"device": "nfet_01v8", "w": 1, "l": 1, "cascode_l": 0.5, "units": (2, 2)}
 MIRRORS = [MIRROR, {**MIRROR, "device": "pfet_01v8"}]
 
 GENERATORS = [(transistor, TRANSISTORS), (pair, PAIRS), (mirror, MIRRORS)]

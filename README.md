@@ -119,6 +119,33 @@ includes the locked limits in `signoff/gunlay.limits.toml`. Each cell must pass 
 both decks, LVS with device sizes, and extraction. The limits files are copies of the
 locked specification, and `signoff run` compares them with the lock itself.
 
+### Mirror bench
+
+`benches/mirror.sp` places the extracted nfet mirror of `gunlay/library.py` (`MIRROR`,
+1 um fingers, L of 1 um, cascode L of 0.5 um, 2 input and 2 output units in ABBA
+order). It feeds 10 uA into IN, holds OUT at half the supply and prints `ratio`, the
+output over the input current. The bench makes VC from a diode-connected
+nfet_01v8 of W 0.42 um and L 1.2 um on its own 10 uA, so that the cascode bias
+follows the corner. The specification asks for a ratio from 0.98 to 1.02 at all five
+corners.
+
+| Corner | Ratio |
+|---|---|
+| tt, 1.8 V, 27 C | 1.00041 |
+| ss, 1.62 V, 125 C | 1.00028 |
+| ff, 1.98 V, -40 C | 1.00070 |
+| sf, 1.62 V, -40 C | 1.00022 |
+| fs, 1.62 V, -40 C | 1.00001 |
+
+The figures come from `signoff run signoff/gunlay.toml` on the commit that sized the
+mirror, on the extracted netlist. `tests/test_mirror_ratio.py` compares the error at
+tt with a hand calculation. The cascode passes the output's swing down to M2's drain
+divided by its intrinsic gain, and M2's output conductance turns that into a current
+error. The simulated error lies within 0.7 to 1.4 times the prediction at OUT of 0.9
+V and of 1.8 V.
+
+### Faults
+
 Two planted faults test the matching checks. Each is a patch in `tests/faults/` that
 signoff applies to a copy of the project, and in each copy `make check-matching` must
 fail.
