@@ -2,12 +2,16 @@
 
 import sys
 
+from .mim import common_centroid, mim_array
 from .mirror import mirror
 from .pair import pair
 from .transistor import transistor
 
-# Each transistor sits inside its guard ring. The sizes span the smallest
-# legal device, a typical analog one and a long-channel one.
+DEVICES = ("nfet_01v8", "pfet_01v8")
+
+# Each transistor sits inside its guard ring. The sizes run from the smallest
+# legal device over typical analog ones and the plan's 2/4 current source to
+# a wide 80/1 device in 16 fingers.
 TRANSISTORS = [
     {"device": device, **size}
     for size in (
@@ -15,26 +19,49 @@ TRANSISTORS = [
         {"w": 2, "l": 0.5, "fingers": 4},
         {"w": 2, "l": 0.5, "fingers": 4, "gate_contacts": "both"},
         {"w": 1, "l": 2, "fingers": 2},
+        {"w": 2, "l": 4, "fingers": 1},
+        {"w": 5, "l": 1, "fingers": 16, "gate_contacts": "both"},
     )
-    for device in ("nfet_01v8", "pfet_01v8")
+    for device in DEVICES
 ]
 
-# common-centroid pairs in one row and in two rows
+# Common-centroid pairs from the smallest legal one to the plan's 80/1 input
+# pair in 8 fingers on one row and in 16 fingers on two rows.
 PAIRS = [
     {"device": device, **size}
     for size in (
+        {"w": 0.42, "l": 0.15, "units": 2, "pattern": "ABBA"},
         {"w": 2, "l": 0.5, "units": 2, "pattern": "ABBA"},
         {"w": 1, "l": 0.5, "units": 4, "pattern": "ABBA/BAAB"},
+        {"w": 10, "l": 1, "units": 4, "pattern": "ABBA"},
+        {"w": 5, "l": 1, "units": 8, "pattern": "ABBA/BAAB"},
     )
-    for device in ("nfet_01v8", "pfet_01v8")
+    for device in DEVICES
 ]
 
-# the mirror bench's cell, and its pfet twin
+# The mirror bench's cell between the smallest legal mirror and a long 1:2 one.
 MIRROR = {"device": "nfet_01v8", "w": 1, "l": 1, "cascode_l": 0.5, "units": (2, 2)}
-MIRRORS = [MIRROR, {**MIRROR, "device": "pfet_01v8"}]
+MIRRORS = [
+    {"device": device, **size}
+    for size in (
+        {"w": 0.42, "l": 0.15, "cascode_l": 0.15, "units": (1, 1)},
+        {key: MIRROR[key] for key in ("w", "l", "cascode_l", "units")},
+        {"w": 2, "l": 4, "cascode_l": 1, "units": (2, 4)},
+    )
+    for device in DEVICES
+]
 
-GENERATORS = [(transistor, TRANSISTORS), (pair, PAIRS), (mirror, MIRRORS)]
-MATCHED = (pair, mirror)
+# MIM arrays from two capacitors on 2 um units to the block's six on 10 um
+# units, with Cf, Cs and Cc of each side in one common-centroid map.
+BLOCK_CAPACITORS = {"CFP": 10, "CFN": 10, "CSP": 6, "CSN": 6, "CCP": 2, "CCN": 2}
+MIM_ARRAYS = [
+    {"w": 2, "l": 2, "assignment": common_centroid({"A": 2, "B": 2}, 2)},
+    {"w": 5, "l": 5, "assignment": common_centroid({"CFP": 4, "CFN": 4, "CSP": 2, "CSN": 2, "CCP": 2, "CCN": 2}, 4)},
+    {"w": 10, "l": 10, "assignment": common_centroid(BLOCK_CAPACITORS, 6)},
+]
+
+GENERATORS = [(transistor, TRANSISTORS), (pair, PAIRS), (mirror, MIRRORS), (mim_array, MIM_ARRAYS)]
+MATCHED = (pair, mirror, mim_array)
 
 
 def cells(backend=None):

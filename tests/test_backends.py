@@ -14,9 +14,15 @@ from layout_compare import labels, xor_differences
 CELLS = [(generator, parameters) for generator, sizes in GENERATORS for parameters in sizes]
 
 
+def short(value):
+    if isinstance(value, tuple) and value and isinstance(value[0], tuple):
+        return f"{len(value)}x{len(value[0])}"
+    return str(value)
+
+
 def cell_id(entry):
     generator, parameters = entry
-    return "-".join([generator.__name__] + [str(value) for value in parameters.values()])
+    return "-".join([generator.__name__] + [short(value) for value in parameters.values()])
 
 
 @pytest.mark.parametrize("entry", CELLS, ids=[cell_id(entry) for entry in CELLS])

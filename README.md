@@ -46,6 +46,7 @@ but the configuration is not signed off.
 | Multi-finger transistor | `gunlay.transistor` | `device` (nfet_01v8 or pfet_01v8), `w` per finger and `l` in um, `fingers`, `gate_contacts` (bottom or both) | One device with the total W and nf |
 | Common-centroid differential pair | `gunlay.pair` | `device`, `w` per finger, `l`, `units` per side (even), `pattern` (`ABBA` in one row, or `ABBA/BAAB` in two rows) | MA and MB, and one shorted dummy at each end of every row |
 | Cascoded current mirror | `gunlay.mirror` | `device`, `w` per finger, mirror `l`, `cascode_l`, `units` (input, output) | M1 and M2 (mirror), M3 and M4 (cascode), and two shorted dummies |
+| cap_mim_m3_1 unit array | `gunlay.mim_array` | unit `w` and `l` in um, `assignment` (rows of capacitor names, for example from `gunlay.mim.common_centroid`) | One cap_mim_m3_1 per unit, top plate first, dummies included |
 | Guard ring | `gunlay.guard_ring` | inner box in nm, `kind` (ptap or ntap), `width` | Wires only |
 
 Every cell sits inside its guard ring, which is its body contact. A pfet cell and
@@ -81,6 +82,16 @@ strip and one finger width. You feed the cascode gate VC from your own bias. The
 input and output units are interleaved along the row, and mirrored about its middle
 when both counts are even.
 
+The MIM array draws one capm unit on its own met3 plate for each name of the map, and
+a ring of dummy units around the map. Each capacitor NAME has its top plate on the
+port NAME_T and its bottom plate on NAME_B, and the dummies have both plates on VSS.
+In every column, one met4 trunk per top-plate net takes via3 from its units' capm,
+and one met2 trunk per bottom-plate net takes via2 from a lip of its units' plates.
+The trunks end on met3 buses above and below the array, which carry the ports. Units
+sit 1.48 um apart in a row and 1.81 um apart in a column, so that every capm keeps
+1.34 um from met3 that is not its own plate. `common_centroid(counts, columns)` places
+each capacitor's units in point-symmetric pairs around the middle of the map.
+
 A parameter that cannot be drawn (no fingers, a width or length under the rule or off
 the 5 nm grid, an unknown device, an odd unit count for the pair) raises
 `gunlay.LayoutError`, whose message begins with the parameter's name.
@@ -96,8 +107,8 @@ Set `GUNLAY_BACKEND=gdstk` to draw with gdstk while gdsfactory is installed.
 
 ## Matching checks
 
-The pair and the mirror mark their matched devices with a box and a name on the
-areaid.analog layer (81/79). `python -m gunlay.checks CELL.gds ...` reads only the
+The pair and the mirror mark their matched devices, and the MIM array its units, with
+a box and a name on the areaid.analog layer (81/79). `python -m gunlay.checks CELL.gds ...` reads only the
 written GDS and runs four checks on every marked group.
 
 | Check | Rule |
