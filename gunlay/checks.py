@@ -3,7 +3,7 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
@@ -13,6 +13,7 @@ from .layers import layer_map
 
 CHECKS = ("orientation", "dummies", "metal_over_pair", "guard_ring")
 COVER_LAYERS = ("met2", "met3", "met4", "met5", "capm", "cap2m")
+MIM_LAYERS = ("capm", "cap2m")
 RING_LAYERS = ("tap", "li1", "met1")
 GROUP_NAME = re.compile(r"[A-Za-z0-9_]+")
 
@@ -20,6 +21,16 @@ GROUP_NAME = re.compile(r"[A-Za-z0-9_]+")
 STACK = ("poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 SOURCE_DRAIN = "source_drain"
 CONTACTED = (("poly", "licon"), (SOURCE_DRAIN, "licon"), ("tap", "licon")) + tuple(zip(STACK[1:], STACK[2:]))
+
+# MIM top plates, each with the via that lands on it and the metal above. Such
+# a via joins the plate to that metal and never the metal under the plate.
+TOP_PLATES = {"capm": ("via3", "met4"), "cap2m": ("via4", "met5")}
+
+# Verdicts of one result
+PASS, FAIL, SKIP = "pass", "fail", "skip"
+
+# Kinds of group
+TRANSISTOR, CAPACITOR = "transistor", "capacitor"
 
 DIRECTIONS = {frozenset(("left", "right")): "vertical", frozenset(("bottom", "top")): "horizontal"}
 
@@ -29,12 +40,19 @@ ENDS = {"vertical": ("left", "right"), "horizontal": ("bottom", "top")}
 
 @dataclass(frozen=True)
 class Result:
-    """One line of the report. group is None for a failure of the whole file."""
+    """One line of the report. group is None for a failure of the whole file.
+
+    status is PASS, FAIL or SKIP. A skip is neither a pass nor a failure.
+    """
 
     check: str
     group: str | None
-    passed: bool
+    status: str
     message: str = ""
+
+    @property
+    def passed(self):
+        return self.status == PASS
 
 
 class ReadError(Exception):
@@ -43,10 +61,14 @@ class ReadError(Exception):
 
 @dataclass
 class Group:
+    """One matched group. A capacitor group has units and no rows or gates."""
+
     name: str
     box: db.Box
     rows: list
     gates: list
+    units: list = field(default_factory=list)
+    kind: str = TRANSISTOR
 
 
 class FlatLayout:
@@ -121,14 +143,22 @@ class Nets:
         self.extractor = db.LayoutToNetlist(flat.top.name, flat.dbu)
 
         # register every conductor, source and drain without the gates
-        self.layers = {name: flat.region(name) for name in STACK + ("tap",)}
+        self.layers = {name: flat.region(name) for name in STACK + ("tap",) + tuple(TOP_PLATES)}
         self.layers[SOURCE_DRAIN] = flat.source_drain
+        joins = list(CONTACTED)
+
+        # split off the vias that land on a top plate
+        for plate, (via, upper) in TOP_PLATES.items():
+            landed = f"{via}_on_{plate}"
+            self.layers[landed] = flat.region(via) & flat.region(plate)
+            self.layers[via] = flat.region(via) - flat.region(plate)
+            joins += [(plate, landed), (landed, upper)]
         for name, region in self.layers.items():
             self.extractor.register(region, name)
             self.extractor.connect(region)
 
         # join the layers through their contacts and vias
-        for lower, upper in CONTACTED:
+        for lower, upper in joins:
             self.extractor.connect(self.layers[lower], self.layers[upper])
         self.extractor.extract_netlist()
 
@@ -214,7 +244,7 @@ def find_groups(flat):
     texts = flat.texts("marker")
     failures = []
     if not markers:
-        failures.append(Result("marker", None, False, "no matched-group marker"))
+        failures.append(Result("marker", None, FAIL, "no matched-group marker"))
 
     # name each marker by the one text inside it
     named = []
@@ -250,15 +280,21 @@ def find_groups(flat):
         # take each diffusion strip that reaches into the box whole, with its gates
         rows = sorted(flat.merged_diff.overlapping(db.Region(box)).each(), key=lambda row: (row.bbox().bottom, row.bbox().left))
         gates = list(flat.gates.overlapping(db.Region(rows)).each())
-        if not gates:
-            failures.append(unreadable(name, f"the marker box at {flat.span(box)} holds no gate (poly and diff)"))
+        if gates:
+            groups.append(Group(name, box, rows, gates))
             continue
-        groups.append(Group(name, box, rows, gates))
+
+        # take a box without gates as a capacitor group, with each capm as one unit
+        units = list(flat.region("capm").merged().overlapping(db.Region(box)).each())
+        if not units:
+            failures.append(unreadable(name, f"the marker box at {flat.span(box)} holds no gate (poly and diff) and no MIM unit (capm)"))
+            continue
+        groups.append(Group(name, box, [], [], units, CAPACITOR))
     return groups, failures
 
 
 def unreadable(label, reason):
-    return Result("marker", label, False, f"unreadable group: {reason}")
+    return Result("marker", label, FAIL, f"unreadable group: {reason}")
 
 
 def check_orientation(flat, group):
@@ -346,6 +382,56 @@ def check_metal_over_pair(flat, group):
     return faults
 
 
+def outline(units):
+    """Return each unit on the outline of an array with its row and column, counted from 1.
+
+    Rows are the distinct heights of the units' centres, from the bottom, and
+    columns the distinct places across, from the left.
+    """
+    centres = [unit.bbox().center() for unit in units]
+    rows = sorted({centre.y for centre in centres})
+    columns = sorted({centre.x for centre in centres})
+    found = []
+    for unit, centre in sorted(zip(units, centres), key=lambda pair: (pair[1].y, pair[1].x)):
+        row = rows.index(centre.y) + 1
+        column = columns.index(centre.x) + 1
+        if row in (1, len(rows)) or column in (1, len(columns)):
+            found.append((unit, row, column))
+    return found
+
+
+def check_unit_dummies(flat, group):
+    """Return the faults of the dummies check of one capacitor group.
+
+    Each unit on the outline must be a dummy, with its top plate (the capm) and
+    its bottom plate (the met3 under the capm) on one net.
+    """
+    faults = []
+    for unit, row, column in outline(group.units):
+        where = f"row {row}, column {column}, unit at {flat.at(unit.bbox().center())}"
+
+        # probe the met3 at the middle of the capm for the bottom plate
+        top = flat.nets.net("capm", unit)
+        bottom = flat.nets.net("met3", unit)
+        if top is None or bottom is None:
+            missing = " and ".join(plate for plate, net in (("top", top), ("bottom", bottom)) if net is None)
+            faults.append(f"no dummy unit at {where}: its {missing} plate cannot be found")
+        elif top != bottom:
+            faults.append(f"no dummy unit at {where}: its top and bottom plates are on two nets")
+    return faults
+
+
+def check_plates_over_diffusion(flat, group):
+    """Return the faults of the metal-over-pair check of one capacitor group."""
+    faults = []
+    for name in MIM_LAYERS:
+        plates = flat.region(name).merged().overlapping(db.Region(group.box))
+        overlap = plates & flat.merged_diff
+        if not overlap.is_empty():
+            faults.append(f"{name} over diffusion at {flat.span(overlap.bbox())}")
+    return faults
+
+
 def check_guard_ring(flat, group):
     """Return the faults of the guard-ring check of one group."""
     return [f"no closed {name} loop around the group" for name in RING_LAYERS if closed_loop(flat.region(name), group.box) is None]
@@ -358,14 +444,27 @@ CHECK_FUNCTIONS = {
     "guard_ring": check_guard_ring,
 }
 
+# Checks of a capacitor group, and the reason for each check it skips
+CAPACITOR_CHECK_FUNCTIONS = {
+    "dummies": check_unit_dummies,
+    "metal_over_pair": check_plates_over_diffusion,
+}
+CAPACITOR_SKIPS = {
+    "orientation": "capacitor group, no gates",
+    "guard_ring": "capacitor group, no guard ring is drawn around a capacitor array",
+}
+
 
 def run_check(check, flat, group):
     """Run one check on one group. A crash is a failure, never a pass."""
+    if group.kind == CAPACITOR and check in CAPACITOR_SKIPS:
+        return Result(check, group.name, SKIP, CAPACITOR_SKIPS[check])
+    functions = CAPACITOR_CHECK_FUNCTIONS if group.kind == CAPACITOR else CHECK_FUNCTIONS
     try:
-        faults = CHECK_FUNCTIONS[check](flat, group)
+        faults = functions[check](flat, group)
     except Exception as error:
-        return Result(check, group.name, False, f"the check crashed: {type(error).__name__}: {error}")
-    return Result(check, group.name, not faults, "; ".join(faults))
+        return Result(check, group.name, FAIL, f"the check crashed: {type(error).__name__}: {error}")
+    return Result(check, group.name, FAIL if faults else PASS, "; ".join(faults))
 
 
 def check_file(path):
@@ -373,22 +472,26 @@ def check_file(path):
     try:
         flat = FlatLayout(path)
     except ReadError as error:
-        return [Result("read", None, False, f"cannot read: {error}")]
+        return [Result("read", None, FAIL, f"cannot read: {error}")]
     except Exception as error:
-        return [Result("read", None, False, f"cannot read: {type(error).__name__}: {error}")]
+        return [Result("read", None, FAIL, f"cannot read: {type(error).__name__}: {error}")]
     try:
         groups, results = find_groups(flat)
     except Exception as error:
-        return [Result("marker", None, False, f"the markers cannot be read: {type(error).__name__}: {error}")]
+        return [Result("marker", None, FAIL, f"the markers cannot be read: {type(error).__name__}: {error}")]
     for group in groups:
-        for check in CHECKS:
-            results.append(run_check(check, flat, group))
+        outcomes = [run_check(check, flat, group) for check in CHECKS]
+        results += outcomes
+
+        # fail a group whose every check was skipped, since nothing was checked
+        if all(result.status == SKIP for result in outcomes):
+            results.append(Result("group", group.name, FAIL, "every check was skipped, so nothing of the group was checked"))
     return results
 
 
 def line(path, result):
     """Format one result as a line of the report."""
-    verdict = "PASS" if result.passed else "FAIL"
+    verdict = result.status.upper()
     if result.group is None:
         return f"{verdict} {result.check}: {path}: {result.message}"
     text = f"{verdict} {result.check}: {path} {result.group}"
@@ -401,17 +504,18 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     # report every result of every file
-    passed = failed = 0
+    counts = {PASS: 0, FAIL: 0, SKIP: 0}
     checked = set()
     for path in options.files:
         for result in check_file(path):
             print(line(path, result), flush=True)
-            passed += result.passed
-            failed += not result.passed
-            if result.check in CHECKS:
-                checked.add((path, result.group))
-    print(f"matching checks: {passed} passed, {failed} failed", flush=True)
-    return 0 if failed == 0 and checked else 1
+            counts[result.status] += 1
+            if result.check in CHECKS and result.status == PASS:
+                checked.add(path)
+
+    # exit with 1 unless each file passed a check and nothing failed
+    print(f"matching checks: {counts[PASS]} passed, {counts[FAIL]} failed, {counts[SKIP]} skipped", flush=True)
+    return 0 if counts[FAIL] == 0 and checked == set(options.files) else 1
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import pytest
 
 from gunlay import checks
 from gunlay.backend import GdstkBackend
-from gunlay.checks import CHECKS, FlatLayout, check_file
+from gunlay.checks import CAPACITOR_SKIPS, CHECKS, FAIL, PASS, SKIP, FlatLayout, Result, check_file
 from gunlay.library import matched
 
 from cases import matching_cases as cases
@@ -34,7 +34,7 @@ UNREADABLE = [
     ("marker_with_two_texts", "holds 2 texts (other, pair)"),
     ("text_outside_marker", "lies outside every marker box"),
     ("marker_not_rectangular", "is not a rectangle"),
-    ("marker_without_gate", "holds no gate"),
+    ("marker_without_gate", "holds no gate (poly and diff) and no MIM unit (capm)"),
     ("group_name_with_dash", "is not letters, digits and underscores"),
     ("group_name_twice", "2 marker boxes carry the name pair"),
 ]
@@ -50,6 +50,37 @@ def run(path):
 
 def verdicts(results, group=cases.GROUP):
     return {result.check: result.passed for result in results if result.group == group}
+
+
+def statuses(results, group=cases.CAPACITOR_GROUP):
+    return {result.check: result.status for result in results if result.group == group}
+
+
+# Statuses of a clean capacitor group
+CAPACITOR_CLEAN = {"orientation": SKIP, "dummies": PASS, "metal_over_pair": PASS, "guard_ring": SKIP}
+
+# Each MIM case past one rule, with the check it must fail and its message
+MIM_PAST_THE_RULE = [
+    ("mim_outline_not_dummy", "dummies", "no dummy unit at row 1, column 3, unit at (-19.5, 11.5): its top and bottom plates are on two nets"),
+    ("mim_via3_on_own_plate", "dummies", "no dummy unit at row 2, column 1, unit at (-28.5, 16.5): its top and bottom plates are on two nets"),
+    ("mim_missing_plate", "dummies", "no dummy unit at row 1, column 1, unit at (-28.5, 11.5): its bottom plate cannot be found"),
+    ("mim_capm_over_diffusion", "metal_over_pair", "capm over diffusion at (-25, 16; -23, 16.4)"),
+]
+
+
+def unit_nets(flat):
+    """Return the top and bottom plate nets of each unit of the caps group by row and column."""
+    groups, failures = checks.find_groups(flat)
+    assert not failures
+    group = next(group for group in groups if group.name == cases.CAPACITOR_GROUP)
+    assert group.kind == checks.CAPACITOR
+    nets = {}
+    for unit in group.units:
+        corner = unit.bbox().p1
+        row = (corner.y - cases.MIM_PLACEMENT[1]) // cases.UNIT_ROW_PITCH
+        column = (corner.x - cases.MIM_PLACEMENT[0]) // cases.UNIT_COLUMN_PITCH
+        nets[(row, column)] = (flat.nets.net("capm", unit), flat.nets.net("met3", unit))
+    return nets
 
 
 def run_command(*arguments):
@@ -200,7 +231,7 @@ def test_command_passes_the_clean_case(tmp_path):
     assert finished.returncode == 0
     lines = finished.stdout.splitlines()
     assert lines[:4] == [f"PASS {check}: {path} pair" for check in CHECKS]
-    assert lines[-1] == "matching checks: 4 passed, 0 failed"
+    assert lines[-1] == "matching checks: 4 passed, 0 failed, 0 skipped"
 
 
 def test_command_fails_a_failing_file(tmp_path):
@@ -209,7 +240,7 @@ def test_command_fails_a_failing_file(tmp_path):
     finished = run_command(clean, bad)
     assert finished.returncode == 1
     assert f"FAIL metal_over_pair: {bad} pair: met2 over the diffusion" in finished.stdout
-    assert finished.stdout.splitlines()[-1] == "matching checks: 7 passed, 1 failed"
+    assert finished.stdout.splitlines()[-1] == "matching checks: 7 passed, 1 failed, 0 skipped"
 
 
 def test_command_fails_file_errors(tmp_path):
@@ -219,7 +250,7 @@ def test_command_fails_file_errors(tmp_path):
     assert finished.returncode == 1
     assert f"FAIL read: {missing}: cannot read: no such file" in finished.stdout
     assert f"FAIL marker: {unmarked}: no matched-group marker" in finished.stdout
-    assert finished.stdout.splitlines()[-1] == "matching checks: 0 passed, 2 failed"
+    assert finished.stdout.splitlines()[-1] == "matching checks: 0 passed, 2 failed, 0 skipped"
 
 
 def test_command_without_files_is_a_usage_error():
@@ -234,5 +265,191 @@ def test_library_cells_pass_every_check(cell, tmp_path):
     cell.drawing.write(path)
     results = check_file(path)
     print(f"{cell.name}: {len(results)} results", flush=True)
+    for result in results:
+        print(checks.line(path.name, result), flush=True)
     assert sorted(result.check for result in results) == sorted(CHECKS)
-    assert all(result.passed for result in results), [result for result in results if not result.passed]
+
+    # allow only the capacitor skips, and only on the MIM arrays
+    skipped = {result.check for result in results if result.status == SKIP}
+    assert skipped == (set(CAPACITOR_SKIPS) if cell.name.startswith("mim_") else set())
+    assert all(result.status in (PASS, SKIP) for result in results), [result for result in results if result.status == FAIL]
+
+
+def test_mim_plates_come_out_on_their_own_nets(tmp_path):
+    """Probe the plates of the clean arrays: each capacitor on two nets of its own."""
+    flat = FlatLayout(cases.write("mim_clean", tmp_path / "mim_clean.gds"))
+    nets = unit_nets(flat)
+    print(f"3 x 3 array: {nets}", flush=True)
+    assert len(nets) == 9
+    dummy = nets[(0, 0)][0]
+    top, bottom = nets[(1, 1)]
+
+    # compare the dummies: both plates of all eight on one net
+    assert dummy is not None
+    assert all(plates == (dummy, dummy) for place, plates in nets.items() if place != (1, 1))
+
+    # compare the middle unit: two nets, neither the dummies' one
+    assert None not in (top, bottom)
+    assert len({top, bottom, dummy}) == 3
+
+    # compare two units of each of two capacitors
+    flat = FlatLayout(cases.write("mim_two_capacitors", tmp_path / "mim_two_capacitors.gds"))
+    nets = unit_nets(flat)
+    print(f"4 x 4 array: {nets}", flush=True)
+    a_top, a_bottom = nets[(1, 1)]
+    b_top, b_bottom = nets[(1, 2)]
+    assert nets[(2, 2)] == (a_top, a_bottom)
+    assert nets[(2, 1)] == (b_top, b_bottom)
+    assert None not in (a_top, a_bottom, b_top, b_bottom)
+    assert len({a_top, a_bottom, b_top, b_bottom, nets[(0, 0)][0]}) == 5
+
+
+def test_library_mim_plates_come_out_on_their_own_nets(tmp_path):
+    """Probe the plates of the smallest library array, two capacitors A and B of two units each."""
+    cell = next(cell for cell in matched(GdstkBackend()) if cell.name == "mim_w2_l2_2x2_a_b")
+    path = tmp_path / f"{cell.name}.gds"
+    cell.drawing.write(path)
+    flat = FlatLayout(path)
+    group = checks.find_groups(flat)[0][0]
+    units = sorted(group.units, key=lambda unit: (unit.bbox().bottom, unit.bbox().left))
+    plates = [(flat.nets.net("capm", unit), flat.nets.net("met3", unit)) for unit in units]
+    print(f"{cell.name}: {plates}", flush=True)
+    assert len(plates) == 16
+
+    # split the units, bottom row first, into the dummy ring and the middle 2 x 2
+    places = [(row, column) for row in range(4) for column in range(4)]
+    middle = [pair for place, pair in zip(places, plates) if set(place) <= {1, 2}]
+    ring = [pair for place, pair in zip(places, plates) if not set(place) <= {1, 2}]
+    dummy = plates[0][0]
+    assert len(ring) == 12
+    assert dummy is not None and all(pair == (dummy, dummy) for pair in ring)
+    assert all(top != bottom and None not in (top, bottom) for top, bottom in middle)
+
+    # pair the units of each capacitor by their nets
+    assert len(set(middle)) == 2
+    assert all(middle.count(pair) == 2 for pair in middle)
+    assert len({net for pair in middle for net in pair} | {dummy}) == 5
+
+
+def test_via3_on_capm_does_not_join_the_plate_under_it(tmp_path):
+    """Probe the unit whose top plate alone is lifted off the dummy net through via3 on its capm."""
+    flat = FlatLayout(cases.write("mim_via3_on_own_plate", tmp_path / "lifted.gds"))
+    nets = unit_nets(flat)
+    top, bottom = nets[(1, 0)]
+    dummy = nets[(0, 0)][0]
+    print(f"lifted unit: top {top}, bottom {bottom}, dummy net {dummy}", flush=True)
+    assert None not in (top, bottom, dummy)
+    assert bottom == dummy
+    assert top != bottom
+
+    # probe the met4 on the via3 and the met3 under it
+    x = cases.MIM_PLACEMENT[0] + cases.TOP_TRUNK_START + cases.TRUNK_PITCH
+    y = cases.MIM_PLACEMENT[1] + cases.UNIT_ROW_PITCH + cases.UNIT // 2
+    on_via = db.Polygon(db.Box(x - 50, y - 50, x + 50, y + 50))
+    assert not (flat.region("via3") & flat.region("capm") & db.Region(on_via)).is_empty()
+    assert flat.nets.net("met4", on_via) == top
+    assert flat.nets.net("met3", on_via) == bottom
+
+
+def test_via4_on_cap2m_does_not_join_the_plate_under_it(tmp_path):
+    """Probe a cap2m plate with via4 on it, over a met4 plate that a via4 beside it ties to met5."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    sketch = cases.Sketch(layout, top)
+    sketch.rect("met4", (0, -1000, 4000, 3140))
+    sketch.rect("cap2m", (140, 140, 3140, 3140))
+    sketch.contact_of("via4", 1000, 1500)
+    sketch.rect("met5", (500, 1000, 1500, 2000))
+    sketch.contact_of("via4", 3600, -600)
+    sketch.rect("met5", (3300, -900, 3900, -300))
+    path = tmp_path / "cap2m.gds"
+    layout.write(str(path))
+
+    flat = FlatLayout(path)
+    plate = next(flat.region("cap2m").each())
+    top_net = flat.nets.net("cap2m", plate)
+    bottom_net = flat.nets.net("met4", plate)
+    pads = sorted(flat.region("met5").each(), key=lambda pad: pad.bbox().bottom)
+    print(f"cap2m {top_net}, met4 {bottom_net}, met5 pads {[flat.nets.net('met5', pad) for pad in pads]}", flush=True)
+    assert None not in (top_net, bottom_net)
+    assert top_net != bottom_net
+    assert flat.nets.net("met5", pads[1]) == top_net
+    assert flat.nets.net("met5", pads[0]) == bottom_net
+
+
+@pytest.mark.parametrize("name", ["mim_clean", "mim_two_capacitors"])
+def test_clean_capacitor_group_passes_two_checks_and_skips_two(name, tmp_path):
+    print(f"case {name}", flush=True)
+    results = run(cases.write(name, tmp_path / f"{name}.gds"))
+    assert [result.check for result in results] == list(CHECKS)
+    assert statuses(results) == CAPACITOR_CLEAN
+    skips = {result.check: result.message for result in results if result.status == SKIP}
+    assert skips == {
+        "orientation": "capacitor group, no gates",
+        "guard_ring": "capacitor group, no guard ring is drawn around a capacitor array",
+    }
+
+
+@pytest.mark.parametrize("name, check, message", MIM_PAST_THE_RULE, ids=[case[0] for case in MIM_PAST_THE_RULE])
+def test_mim_case_past_the_rule_fails_its_check_only(name, check, message, tmp_path):
+    print(f"case {name} must fail {check} only", flush=True)
+    results = run(cases.write(name, tmp_path / f"{name}.gds"))
+    assert len(results) == len(CHECKS)
+    assert statuses(results) == CAPACITOR_CLEAN | {check: FAIL}
+    failure = next(result for result in results if result.status == FAIL)
+    assert failure.message == message
+
+
+def test_pair_and_capacitor_group_are_checked_apart(tmp_path):
+    results = run(cases.write("pair_beside_mim", tmp_path / "pair_beside_mim.gds"))
+    assert statuses(results, cases.GROUP) == {check: PASS for check in CHECKS}
+    assert statuses(results) == CAPACITOR_CLEAN
+
+
+def test_group_of_only_skips_fails(tmp_path, monkeypatch, capsys):
+    """Skip every check of the capacitor group, which must fail the group and the command."""
+    monkeypatch.setattr(checks, "CAPACITOR_SKIPS", {check: "skipped by the test" for check in CHECKS})
+    path = cases.write("mim_clean", tmp_path / "mim_clean.gds")
+    results = run(path)
+    assert statuses(results) == {check: SKIP for check in CHECKS} | {"group": FAIL}
+    assert "every check was skipped" in results[-1].message
+
+    # run the command in this process, where the patch holds
+    assert checks.main([str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines), flush=True)
+    assert lines[-1] == "matching checks: 0 passed, 1 failed, 4 skipped"
+
+
+def test_file_of_only_skips_fails(tmp_path, monkeypatch, capsys):
+    """Report only skips for a file, with no failure beside them, which must still exit with 1."""
+    path = cases.write("mim_clean", tmp_path / "mim_clean.gds")
+    skips = [Result(check, cases.CAPACITOR_GROUP, SKIP, "skipped by the test") for check in CHECKS]
+    monkeypatch.setattr(checks, "check_file", lambda path: skips)
+    assert checks.main([str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines), flush=True)
+    assert lines[-1] == "matching checks: 0 passed, 0 failed, 4 skipped"
+
+
+def test_command_counts_skips_apart(tmp_path):
+    path = cases.write("mim_clean", tmp_path / "mim_clean.gds")
+    finished = run_command(path)
+    assert finished.returncode == 0
+    assert finished.stdout.splitlines() == [
+        f"SKIP orientation: {path} caps: capacitor group, no gates",
+        f"PASS dummies: {path} caps",
+        f"PASS metal_over_pair: {path} caps",
+        f"SKIP guard_ring: {path} caps: capacitor group, no guard ring is drawn around a capacitor array",
+        "matching checks: 2 passed, 0 failed, 2 skipped",
+    ]
+
+
+def test_command_fails_a_failing_capacitor_group(tmp_path):
+    clean = cases.write("mim_clean", tmp_path / "mim_clean.gds")
+    bad = cases.write("mim_capm_over_diffusion", tmp_path / "capm.gds")
+    finished = run_command(clean, bad)
+    assert finished.returncode == 1
+    assert f"FAIL metal_over_pair: {bad} caps: capm over diffusion at" in finished.stdout
+    assert finished.stdout.splitlines()[-1] == "matching checks: 3 passed, 1 failed, 4 skipped"

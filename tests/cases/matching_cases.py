@@ -28,6 +28,26 @@ GROUP = "pair"
 PLACEMENT = (20000, 10000)
 SECOND_GROUP_OFFSET = 9000
 
+# MIM unit array geometry in nanometres, each unit a capm square on a met3 plate
+# that reaches PLATE_BELOW under it in a lip for the via2 of the bottom plate
+UNIT = 3000
+PLATE_AROUND = 140
+PLATE_BELOW = 640
+UNIT_COLUMN_PITCH = 4500
+UNIT_ROW_PITCH = 5000
+VIA = 200
+TRUNK_WIDTH = 300
+TRUNK_PITCH = 600
+TOP_TRUNK_START = 450
+BOTTOM_TRUNK_START = 300
+BUS_WIDTH = 400
+BUS_PITCH = 1000
+BUS_CLEARANCE = 1500
+STRAP = (-2000, -1600)
+DUMMY_NET = "VSS"
+CAPACITOR_GROUP = "caps"
+MIM_PLACEMENT = (-30000, 10000)
+
 FAULTS = (
     "turned_gate",
     "missing_dummy",
@@ -57,6 +77,11 @@ class Sketch:
         half = CONTACT // 2
         for layer in layers:
             self.rect(layer, (x - half, y - half, x + half, y + half))
+
+    def contact_of(self, layer, x, y):
+        """Draw one via square of one layer centred on a point."""
+        half = VIA // 2
+        self.rect(layer, (x - half, y - half, x + half, y + half))
 
     def label(self, text, x, y):
         index = self.layout.layer(*LAYERS["marker"])
@@ -191,13 +216,105 @@ def draw_pair(sketch, fault=None, cover="met2"):
         draw_ring(sketch, fault)
 
 
-def write_layout(path, groups, markers=None, labels=None, rotation=0):
+def unit_map(rows, columns, capacitors):
+    """Return a map of (top, bottom) nets with a dummy ring and the capacitors' units inside.
+
+    capacitors maps (row, column) to a capacitor name, or to a (top, bottom) pair
+    of nets for a unit wired by hand. Rows count from the bottom, from 0.
+    """
+    grid = [[(DUMMY_NET, DUMMY_NET)] * columns for _ in range(rows)]
+    for (row, column), unit in capacitors.items():
+        grid[row][column] = (f"{unit}_T", f"{unit}_B") if isinstance(unit, str) else unit
+    return grid
+
+
+# MIM arrays by name, each a unit map
+MIM_ARRAYS = {
+    "clean": unit_map(3, 3, {(1, 1): "C"}),
+    "two_capacitors": unit_map(4, 4, {(1, 1): "A", (1, 2): "B", (2, 1): "B", (2, 2): "A"}),
+    "outline_not_dummy": unit_map(3, 3, {(1, 1): "C", (0, 2): "D"}),
+    "capm_over_diffusion": unit_map(3, 3, {(1, 1): "C"}),
+    "via3_on_own_plate": unit_map(3, 3, {(1, 1): "C", (1, 0): ("LIFTED", DUMMY_NET)}),
+    "missing_plate": unit_map(3, 3, {(1, 1): "C"}),
+}
+
+
+def draw_mim(sketch, name):
+    """Draw a MIM unit array with met4 trunks to the top plates and met2 trunks to the lips.
+
+    Each net has one trunk in each column where it has a unit, and its trunks
+    end on a met3 bus, top nets above the array and bottom nets below. A met3
+    strap left of the array joins the two buses of the dummy net.
+    """
+    grid = MIM_ARRAYS[name]
+    rows, columns = len(grid), len(grid[0])
+    array_top = (rows - 1) * UNIT_ROW_PITCH + UNIT
+    lip_bottom = -PLATE_BELOW
+
+    # order the nets, the dummy net first, so that its buses lie nearest the array
+    tops = list(dict.fromkeys([DUMMY_NET] + [unit[0] for row in grid for unit in row]))
+    bottoms = list(dict.fromkeys([DUMMY_NET] + [unit[1] for row in grid for unit in row]))
+    top_level = {net: array_top + BUS_CLEARANCE + number * BUS_PITCH for number, net in enumerate(tops)}
+    bottom_level = {net: lip_bottom - BUS_CLEARANCE - number * BUS_PITCH for number, net in enumerate(bottoms)}
+    spans = {}
+
+    for column in range(columns):
+        left = column * UNIT_COLUMN_PITCH
+        column_units = [(row, grid[row][column]) for row in range(rows)]
+        top_nets = list(dict.fromkeys(unit[0] for _, unit in column_units))
+        bottom_nets = list(dict.fromkeys(unit[1] for _, unit in column_units))
+        top_x = {net: left + TOP_TRUNK_START + number * TRUNK_PITCH for number, net in enumerate(top_nets)}
+        bottom_x = {net: left + BOTTOM_TRUNK_START + number * TRUNK_PITCH for number, net in enumerate(bottom_nets)}
+
+        # draw each unit with its via3 on the capm and its via2 in the lip
+        for row, (top, bottom) in column_units:
+            base = row * UNIT_ROW_PITCH
+            sketch.rect("capm", (left, base, left + UNIT, base + UNIT))
+
+            # leave the bottom left unit a bare capm for the missing-plate case
+            if name == "missing_plate" and (row, column) == (0, 0):
+                continue
+            sketch.rect("met3", (left - PLATE_AROUND, base - PLATE_BELOW, left + UNIT + PLATE_AROUND, base + UNIT + PLATE_AROUND))
+            sketch.contact_of("via3", top_x[top], base + UNIT // 2)
+            sketch.contact_of("via2", bottom_x[bottom], base - (PLATE_BELOW + PLATE_AROUND) // 2)
+
+        # run each top trunk from its lowest unit up to its bus
+        half = TRUNK_WIDTH // 2
+        for net, x in top_x.items():
+            lowest = min(row for row, unit in column_units if unit[0] == net) * UNIT_ROW_PITCH + UNIT // 2
+            sketch.rect("met4", (x - half, lowest - half, x + half, top_level[net] + half))
+            sketch.contact_of("via3", x, top_level[net])
+            spans.setdefault(("top", net), []).append(x)
+
+        # run each bottom trunk from its bus up to its highest lip
+        for net, x in bottom_x.items():
+            highest = max(row for row, unit in column_units if unit[1] == net) * UNIT_ROW_PITCH - (PLATE_BELOW + PLATE_AROUND) // 2
+            sketch.rect("met2", (x - half, bottom_level[net] - half, x + half, highest + half))
+            sketch.contact_of("via2", x, bottom_level[net])
+            spans.setdefault(("bottom", net), []).append(x)
+
+    # draw the buses, the dummy net's out to the strap
+    for (side, net), places in spans.items():
+        level = top_level[net] if side == "top" else bottom_level[net]
+        start = STRAP[0] if net == DUMMY_NET else min(places) - TRUNK_WIDTH
+        sketch.rect("met3", (start, level - BUS_WIDTH // 2, max(places) + TRUNK_WIDTH, level + BUS_WIDTH // 2))
+    sketch.rect("met3", (STRAP[0], bottom_level[DUMMY_NET] - BUS_WIDTH // 2, STRAP[1], top_level[DUMMY_NET] + BUS_WIDTH // 2))
+
+    # add a diffusion strip under the middle unit
+    if name == "capm_over_diffusion":
+        middle = (columns // 2 * UNIT_COLUMN_PITCH, rows // 2 * UNIT_ROW_PITCH)
+        sketch.rect("diff", (middle[0] + 500, middle[1] + 1000, middle[0] + 2500, middle[1] + 1400))
+    return (0, 0, (columns - 1) * UNIT_COLUMN_PITCH + UNIT, array_top)
+
+
+def write_layout(path, groups, markers=None, labels=None, rotation=0, mim=None):
     """Write one GDS file with a pair cell placed for each group.
 
     groups maps a group name to its fault, to (fault, layer) for a cover fault on
     another layer than met2, or to None for a clean pair. Each pair sits in its
     own cell and is placed in TOP. markers and labels default to the standard box
-    and one label per group, given in the pair's own coordinates.
+    and one label per group, given in the pair's own coordinates. mim names a
+    MIM array of MIM_ARRAYS to place beside the pairs, marked as the group caps.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -217,6 +334,16 @@ def write_layout(path, groups, markers=None, labels=None, rotation=0):
             marker.rect("marker", box)
         for text, x, y in (labels if labels is not None else [(name, *LABEL)]):
             marker.label(text, x, y)
+
+    # place the MIM array, and mark its capm extent in TOP
+    if mim is not None:
+        cell = layout.create_cell("MIM")
+        extent = draw_mim(Sketch(layout, cell), mim)
+        placement = db.Trans(*MIM_PLACEMENT)
+        top.insert(db.CellInstArray(cell.cell_index(), placement))
+        marker = Sketch(layout, top, placement)
+        marker.rect("marker", extent)
+        marker.label(CAPACITOR_GROUP, (extent[0] + extent[2]) // 2, (extent[1] + extent[3]) // 2)
     layout.write(str(path))
     return path
 
@@ -247,6 +374,13 @@ CASES = {
     ),
     "group_name_with_dash": dict(groups={GROUP: None}, labels=[("pair-1", *LABEL)]),
     "group_name_twice": dict(groups={"first": None, "second": None}, labels=[(GROUP, *LABEL)]),
+    "mim_clean": dict(groups={}, mim="clean"),
+    "mim_two_capacitors": dict(groups={}, mim="two_capacitors"),
+    "mim_outline_not_dummy": dict(groups={}, mim="outline_not_dummy"),
+    "mim_capm_over_diffusion": dict(groups={}, mim="capm_over_diffusion"),
+    "mim_via3_on_own_plate": dict(groups={}, mim="via3_on_own_plate"),
+    "mim_missing_plate": dict(groups={}, mim="missing_plate"),
+    "pair_beside_mim": dict(groups={GROUP: None}, mim="clean"),
 }
 
 

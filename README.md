@@ -92,6 +92,22 @@ sit 1.48 um apart in a row and 1.81 um apart in a column, so that every capm kee
 1.34 um from met3 that is not its own plate. `common_centroid(counts, columns)` places
 each capacitor's units in point-symmetric pairs around the middle of the map.
 
+`tests/test_mim_capacitance.py` extracts the block's array (10 um units) with
+`signoff extract`, drives each top plate in ngspice at tt and 1 MHz, and compares the
+capacitance to the bottom plate with the kit model's area and perimeter terms. The
+test fails outside 3%, which catches one unit moved between the largest capacitors
+(10%).
+
+| Capacitor | Units | Extracted (fF) | Hand value (fF) |
+|---|---|---|---|
+| CFP, CFN | 10 | 2072.5 | 2065.8 |
+| CSP, CSN | 6 | 1243.4 | 1239.5 |
+| CCP, CCN | 2 | 414.4 | 413.2 |
+
+The extracted values are 0.3% high. The combined model that the simulation uses has
+no perimeter term and sits 0.26% under the hand value, and the wiring between the two
+plates of a capacitor adds about 0.6%.
+
 A parameter that cannot be drawn (no fingers, a width or length under the rule or off
 the 5 nm grid, an unknown device, an odd unit count for the pair) raises
 `gunlay.LayoutError`, whose message begins with the parameter's name.
@@ -108,20 +124,27 @@ Set `GUNLAY_BACKEND=gdstk` to draw with gdstk while gdsfactory is installed.
 ## Matching checks
 
 The pair and the mirror mark their matched devices, and the MIM array its units, with
-a box and a name on the areaid.analog layer (81/79). `python -m gunlay.checks CELL.gds ...` reads only the
-written GDS and runs four checks on every marked group.
+a box and a name on the areaid.analog layer (81/79). `python -m gunlay.checks CELL.gds ...`
+reads only the written GDS and runs four checks on every marked group. A group that
+holds gates is a transistor group, and one that holds capm and no gate is a capacitor
+group.
 
-| Check | Rule |
-|---|---|
-| orientation | Every gate of the group runs in the same direction |
-| dummies | Every row of the group ends in a dummy at both ends, with its gate on the off rail (the net of the enclosing tap ring) and its two terminals on one net |
-| metal_over_pair | No met2 or higher shape, and no MIM layer, overlaps the group's diffusion |
-| guard_ring | The tap, li1 and met1 of the ring each form one closed loop around the marked area |
+| Check | Transistor group | Capacitor group |
+|---|---|---|
+| orientation | Every gate runs in the same direction | Skipped, there are no gates |
+| dummies | Every row ends in a dummy at both ends, with its gate on the off rail (the net of the enclosing tap ring) and its two terminals on one net | Every unit on the outline of the array has both plates on one net |
+| metal_over_pair | No met2 or higher shape, and no MIM layer, overlaps the group's diffusion | No capm of the group overlaps any diffusion in the file |
+| guard_ring | The tap, li1 and met1 of the ring each form one closed loop around the marked area | Skipped, no ring is drawn around an array |
+
+The nets come from the file's own connectivity. A via3 on capm joins the top plate to
+met4 and not to the met3 plate under it.
 
 A file that cannot be read, a file without a marker and a marker that does not name
-one group with gates all fail. The command prints a line for each check and group,
-and exits with 1 when anything failed. `make check-matching` runs it on every
-matched cell of the library, and `make test` runs that target.
+one group with gates or MIM units all fail. A skip is never a pass: a group whose
+checks were all skipped fails. The command prints a line for each check and group,
+ends with the counts passed, failed and skipped, and exits with 1 when anything
+failed. `make check-matching` runs it on every matched cell of the library, and
+`make test` runs that target.
 
 ## Sign-off
 
