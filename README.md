@@ -189,6 +189,27 @@ fail.
 | dropped_dummy | the pair drops the dummy at the right end of every row | no dummy at the right end |
 | broken_guard_ring | the ring's bottom band stops one grid step short | no closed tap loop around the group |
 
+## Milestone: the primitives
+
+The first release of the plan is gunlay with its five primitives and four matching
+checks. `signoff run signoff/gunlay.toml --release` ends in `SIGNOFF PASS gunlay` on
+the commit that added the capacitor-group checks. All 31 cells of `gunlay/library.py`
+pass DRC on both decks, LVS and extraction, the mirror row is met at all five corners,
+and both faults are caught.
+
+| Primitive | Cells | Sizes |
+|---|---|---|
+| Transistor | 12 | nfet and pfet from 0.42/0.15 in one finger to 5/1 in 16 fingers, with the 2/4 current source |
+| Pair | 10 | nfet and pfet from 0.42/0.15 with 2 units per side to 80/1 per side in 8 fingers on one row and in 16 fingers on two rows |
+| Mirror | 6 | nfet and pfet from 0.42/0.15 with a 0.15 um cascode to 2/4 with a 1 um cascode at 1:2 |
+| MIM array | 3 | 2 um units with two capacitors, 5 um units and 10 um units with the block's six |
+
+No release tag is cut, because `signoff/pending` still holds the rows of the block.
+The guard ring is signed off as part of every cell. It is not a cell of its own,
+because signoff's LVS refuses a cell whose schematic holds no device.
+
+## Open items
+
 `signoff/pending` is the one list of what is not met or not built yet. A row is
 dropped on the day its item is met or built.
 
