@@ -23,6 +23,27 @@ def grow(box, amount):
     return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
 
 
+# clearance of each device layer from a ring's tap, in nm
+CLEARANCES = {
+    "diff": rules.DIFFTAP_NFET_TO_PTAP,
+    "poly": rules.DIFFTAP_3_SPACE,
+    "npc": rules.NPC_POLY_CONTACT_ENCLOSURE,
+    "li1": rules.LI_3_SPACE,
+    "met1": rules.MET1_2_SPACE,
+}
+
+
+def clear_box(drawing, clearances=CLEARANCES):
+    """Return the least inner box of a ring that keeps each layer its clearance."""
+    keep_out = [grow(drawing.extent([layer]), space) for layer, space in clearances.items() if drawing.extent([layer])]
+    return (
+        min(box[0] for box in keep_out),
+        min(box[1] for box in keep_out),
+        max(box[2] for box in keep_out),
+        max(box[3] for box in keep_out),
+    )
+
+
 def guard_ring(drawing, inner, kind, width=WIDTH, pin="B"):
     """Draw a closed tap ring with li1 and met1 straps around a box.
 

@@ -6,7 +6,7 @@ from . import rules
 from .contacts import SPACE, fit, grid
 from .drawing import LayoutError
 from .guard_ring import WIDTH as RING_WIDTH
-from .guard_ring import grow, guard_ring
+from .guard_ring import CLEARANCES, clear_box, guard_ring
 from .transistor import PAD_HEIGHT, POLY_CONTACT_GAP
 
 SIDES = ("bottom", "top")
@@ -103,7 +103,7 @@ class MatchedBlock:
         self.buses.setdefault(net, []).append(box)
 
     def height(self, row):
-        """Return the row's span from its lowest bus to its highest one."""
+        """Return how far the row reaches below and above the bottom of its diffusion."""
         below = PAD_MIDDLE + len(self.down) * BUS_PITCH + LANDING_HALF_HEIGHT
         above = PAD_MIDDLE + len(self.up) * BUS_PITCH + LANDING_HALF_HEIGHT
         return below, row.width + above
@@ -286,23 +286,8 @@ class MatchedBlock:
         # mark the matched group over its devices
         drawing.marker(group, drawing.extent(["diff", "poly"]))
 
-        # ring the block clear of each of its layers
-        clearances = {
-            "diff": rules.DIFFTAP_NFET_TO_PTAP,
-            "poly": rules.DIFFTAP_3_SPACE,
-            "npc": rules.NPC_POLY_CONTACT_ENCLOSURE,
-            "li1": rules.LI_3_SPACE,
-            "met1": rules.MET1_2_SPACE,
-            "met2": 0,
-            "met3": 0,
-        }
-        keep_out = [grow(drawing.extent([layer]), space) for layer, space in clearances.items() if drawing.extent([layer])]
-        inner = (
-            min(box[0] for box in keep_out),
-            min(box[1] for box in keep_out),
-            max(box[2] for box in keep_out),
-            max(box[3] for box in keep_out),
-        )
+        # ring the block clear of each of its layers, with its buses inside
+        inner = clear_box(drawing, {**CLEARANCES, "met2": 0, "met3": 0})
         implant_box = guard_ring(drawing, inner, kind, pin=body_pin)
         drawing.rect("nsdm" if kind == "ptap" else "psdm", implant_box)
 

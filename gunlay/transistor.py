@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from . import rules
 from .contacts import SPACE, fit, grid
 from .drawing import Drawing, LayoutError
-from .guard_ring import grow, guard_ring
+from .guard_ring import clear_box, guard_ring
 from .netlist import mosfet, subcircuit
 
 GATE_SIDES = ("bottom", "both")
@@ -170,20 +170,7 @@ def transistor(device, w, l, fingers=1, gate_contacts="bottom", name=None, backe
         drawing.pin(pin, "met1", bus)
 
     # ring the device clear of each of its layers
-    clearances = {
-        "diff": rules.DIFFTAP_NFET_TO_PTAP,
-        "poly": rules.DIFFTAP_3_SPACE,
-        "npc": rules.NPC_POLY_CONTACT_ENCLOSURE,
-        "li1": rules.LI_3_SPACE,
-        "met1": rules.MET1_2_SPACE,
-    }
-    keep_out = [grow(drawing.extent([layer]), space) for layer, space in clearances.items()]
-    ring_inner = (
-        min(box[0] for box in keep_out),
-        min(box[1] for box in keep_out),
-        max(box[2] for box in keep_out),
-        max(box[3] for box in keep_out),
-    )
+    ring_inner = clear_box(drawing)
     ring_kind = "ptap" if device == "nfet_01v8" else "ntap"
     implant_box = guard_ring(drawing, ring_inner, ring_kind)
     drawing.rect("nsdm" if device == "nfet_01v8" else "psdm", implant_box)

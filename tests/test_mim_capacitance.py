@@ -14,6 +14,8 @@ from gunlay.backend import GdstkBackend, get_backend
 from gunlay.library import BLOCK_CAPACITORS, MIM_ARRAYS
 from gunlay.mim import MODEL, mim_array
 
+from ngspice_run import run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gunlay.toml"
 
@@ -50,10 +52,6 @@ MODEL_LINES = (
 
 SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-ERRORS = re.compile(
-    r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|singular matrix|"
-    r"unable to open|cannot open|could not find|unknown subckt|is not a valid .* line"
-)
 
 
 def pdk_root():
@@ -164,26 +162,6 @@ def deck(models, netlist, cell_name, ports, names):
         ".end",
         "",
     ])
-
-
-def run_ngspice(text, folder):
-    """Run a deck in batch mode on one thread and return its output, failing on any error."""
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
-    (folder / "deck.sp").write_text(text)
-    log = folder / "deck.log"
-
-    # run with the start-up file of this folder
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-
-    # fail on an exit code or an error line
-    assert done.returncode == 0, f"ngspice exited with {done.returncode}, see {log}"
-    errors = [line.strip() for line in output.split("\n") if ERRORS.search(line)]
-    assert not errors, f"ngspice reported {errors[:3]}, see {log}"
-    return output
 
 
 def read_capacitances(output, names):

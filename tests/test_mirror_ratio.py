@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +10,8 @@ import pytest
 from gunlay.backend import GdstkBackend
 from gunlay.library import MIRROR
 from gunlay.mirror import mirror
+
+from ngspice_run import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "mirror.sp"
@@ -29,10 +30,6 @@ DEVICE = "msky130_fd_pr__nfet_01v8"
 PARAMETERS = ("gm", "gmbs", "gds", "id")
 NODES = ("ratio", "v(in)", "v(out)", "v(xdut.d1)", "v(xdut.d2)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-ERRORS = re.compile(
-    r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-    r"unable to open|cannot open|is not a valid .* line"
-)
 
 
 def probe(device, parameter):
@@ -72,26 +69,6 @@ def deck(models, netlist, body):
         ".end",
         "",
     ])
-
-
-def run_ngspice(text, folder):
-    """Run a deck in batch mode on one thread and return its output, failing on any error."""
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
-    (folder / "deck.sp").write_text(text)
-    log = folder / "deck.log"
-
-    # run with the start-up file of this folder
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=900)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-
-    # fail on an exit code or an error line
-    assert done.returncode == 0, f"ngspice exited with {done.returncode}, see {log}"
-    errors = [line.strip() for line in output.split("\n") if ERRORS.search(line)]
-    assert not errors, f"ngspice reported {errors[:3]}, see {log}"
-    return output
 
 
 def read_values(output, names, count):
