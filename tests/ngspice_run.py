@@ -30,3 +30,13 @@ def run_ngspice(text, folder, timeout=900):
     errors = [line.strip() for line in output.split("\n") if ERRORS.search(line)]
     assert not errors, f"ngspice reported {errors[:3]}, see {log}"
     return output
+
+
+def printed(output):
+    """Return {name: [texts]} of the lines 'name = value' of a run, names in lower case."""
+    found = {}
+    for line in output.split("\n"):
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S*)\s*", line)
+        if match:
+            found.setdefault(match[1].lower(), []).append(match[2])
+    return found

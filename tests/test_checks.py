@@ -135,7 +135,7 @@ def test_missing_ring_leaves_no_off_rail(tmp_path):
 
 
 def test_nets_come_from_connectivity(tmp_path):
-    """Probe the nets of the clean case and of the off-rail dummy by hand."""
+    """Probe the nets of the clean case and of the off-rail dummy one by one."""
     flat = FlatLayout(cases.write("clean", tmp_path / "clean.gds"))
     group = checks.find_groups(flat)[0][0]
     ring = checks.enclosing_tap(flat, group)

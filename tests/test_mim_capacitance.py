@@ -14,7 +14,7 @@ from gunlay.backend import GdstkBackend, get_backend
 from gunlay.library import BLOCK_CAPACITORS, MIM_ARRAYS
 from gunlay.mim import MODEL, mim_array
 
-from ngspice_run import run_ngspice
+from ngspice_run import printed, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gunlay.toml"
@@ -166,15 +166,11 @@ def deck(models, netlist, cell_name, ports, names):
 
 def read_capacitances(output, names):
     """Return {name: C} from the lines 'c_name = number', failing on any missing, repeated or garbled one."""
-    printed = {}
-    for line in output.split("\n"):
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S*)\s*", line)
-        if match:
-            printed.setdefault(match[1].lower(), []).append(match[2])
+    values_printed = printed(output)
 
     values = {}
     for name in names:
-        texts = printed.get(f"c_{name.lower()}", [])
+        texts = values_printed.get(f"c_{name.lower()}", [])
         assert len(texts) == 1, f"ngspice printed {len(texts)} values of c_{name.lower()}, not one"
         assert NUMBER.fullmatch(texts[0]), f"c_{name.lower()} = {texts[0]!r} is not a number"
         values[name] = float(texts[0])

@@ -11,7 +11,7 @@ from gunlay.backend import GdstkBackend
 from gunlay.library import MIRROR
 from gunlay.mirror import mirror
 
-from ngspice_run import run_ngspice
+from ngspice_run import printed, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "mirror.sp"
@@ -73,15 +73,11 @@ def deck(models, netlist, body):
 
 def read_values(output, names, count):
     """Return {name: [count numbers]} from the lines 'name = number', failing on any missing or garbled one."""
-    printed = {}
-    for line in output.split("\n"):
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S*)\s*", line)
-        if match:
-            printed.setdefault(match[1].lower(), []).append(match[2])
+    values_printed = printed(output)
 
     values = {}
     for name in names:
-        texts = printed.get(name.lower(), [])
+        texts = values_printed.get(name.lower(), [])
         assert len(texts) == count, f"ngspice printed {len(texts)} values of {name}, not {count}"
         assert all(NUMBER.fullmatch(text) for text in texts), f"{name} = {texts} holds something other than numbers"
         values[name] = [float(text) for text in texts]

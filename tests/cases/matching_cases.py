@@ -220,7 +220,7 @@ def unit_map(rows, columns, capacitors):
     """Return a map of (top, bottom) nets with a dummy ring and the capacitors' units inside.
 
     capacitors maps (row, column) to a capacitor name, or to a (top, bottom) pair
-    of nets for a unit wired by hand. Rows count from the bottom, from 0.
+    of nets for a unit with nets of its own. Rows count from the bottom, from 0.
     """
     grid = [[(DUMMY_NET, DUMMY_NET)] * columns for _ in range(rows)]
     for (row, column), unit in capacitors.items():
