@@ -1,0 +1,1 @@
+"""Sizing and layout of the compute-in-memory column."""
