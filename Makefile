@@ -4,11 +4,11 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGURATIONS := signoff/gunlay.toml
+CONFIGURATIONS := signoff/gunlay.toml signoff/cim_column.toml
 
-.PHONY: all layouts test pytest check-matching signoff pending clean
+.PHONY: all layouts netlists tables sizing sizing-check test pytest check-matching signoff pending clean
 
-all: layouts
+all: layouts netlists
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,7 +19,24 @@ $(VENV)/installed: pyproject.toml
 layouts: $(VENV)/installed
 	$(PY) -m gunlay.build build
 
-test: layouts pytest check-matching signoff pending
+# check that the committed op-amp schematic holds the derived sizes
+netlists: $(VENV)/installed
+	$(PY) -m cim.sizing --check-netlist
+
+# sweep the kit's devices into the tables that the sizing code reads
+tables: $(VENV)/installed
+	$(PY) -m cim.tables
+
+# write the op-amp schematic, run the whole sizing study and write doc/sizing.rst
+sizing: $(VENV)/installed
+	$(PY) -m cim.sizing --netlist
+	$(PY) -m cim.sizing
+
+# run the sizing study into build/, failing on any miss that signoff/pending does not hold
+sizing-check: $(VENV)/installed
+	$(PY) -m cim.sizing --report build/sizing/sizing.rst
+
+test: layouts netlists pytest check-matching sizing-check signoff pending
 
 pytest: $(VENV)/installed
 	$(PY) -m pytest -v
@@ -29,7 +46,7 @@ check-matching: layouts
 	$(PY) -m gunlay.checks $$($(PY) -m gunlay.library matched)
 
 # run every configuration, and fail on the first that fails
-signoff: layouts
+signoff: layouts netlists
 	@for configuration in $(CONFIGURATIONS); do \
 	  echo "signoff run $$configuration"; \
 	  $(SIGNOFF) run $$configuration || exit 1; \

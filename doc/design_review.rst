@@ -7,10 +7,12 @@ layout library. It worked concrete cases through the plan at the worst corner,
 by reading and hand calculation, and kept only faults that it could show with
 a failing case.
 
-The block's benches, layouts and faults do not exist in the repository yet.
-Where the last column of a table names a bench or a fault, it is the one of
-the Verification section of the plan, and the column says whether it is
-written.
+The op-amp's schematic, its three benches (openloop, loop and noise) and the
+sizing study of the read-out exist. The block's layouts, its other benches and
+its faults do not exist yet. Where the last column of a table names a bench or
+a fault of the Verification section of the plan, the column says whether it
+is written. The figures of the sizing study are in doc/sizing.rst, which
+``make sizing`` writes.
 
 Review of the plan
 ------------------
@@ -86,8 +88,12 @@ the review of the fixes that it led to. The fixes are part of the plan now.
        predicts settle_ns with Cc/4 at all five corners, including the
        common-mode loop. If the fault stays uncaught, it is listed as pending
        with this calculation.
-     - The comp_cap_quarter_settling fault in every sign-off run, and the
-       sizing study's prediction, not written yet.
+     - The sizing study predicts and simulates the loop and the settling
+       with a quarter of Cc at all five corners (doc/sizing.rst, Compensation
+       cut to a quarter). The common-mode loop falls to about 0 degrees and
+       rings, but the held difference settles, so the settling fault is
+       expected to go uncaught. The comp_cap_quarter_settling fault is not
+       written yet.
    * - 6
      - On 2 cores, about 100 model loads cost 17 CPU-minutes, and 800 to
        2,000 conversions on a 300-device extracted netlist at 5 CPU-seconds
@@ -107,7 +113,11 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - minor
      - Stage 2 is NMOS common-source, which puts the stage-1 output near
        0.75 V, and the stage-1 loads are cascoded.
-     - Openloop bench at every corner, not written yet.
+     - The openloop bench at every corner on the op-amp schematic, run by
+       ``signoff run signoff/cim_column.toml`` (item open_loop_gain/schematic),
+       and the stage-1 output level at sf and ss in the sizing study's
+       conversion transient (doc/sizing.rst, Simulated figures at each
+       corner). The extracted layout is not built yet.
    * - 8
      - In an ABBA row on one diffusion strip the end dummy's inner terminal is
        the tail or a drain, not a supply. A rule that ties a dummy's gate,
@@ -142,7 +152,10 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - Cc runs to the source of the stage-1 PMOS cascode (indirect
        compensation), so there is neither a right-half-plane zero nor a
        nulling device.
-     - Loop bench at fs and ff, -40 C, in reset, not written yet.
+     - The loop bench in reset, integrate and hold at every corner on the
+       op-amp schematic, run by ``signoff run signoff/cim_column.toml`` (item
+       phase_margin/schematic), and ``test_phase_margin_in_reset`` of
+       tests/test_sizing.py. The extracted layout is not built yet.
    * - 11
      - At tt with every weight 1 and code 16, the current-source devices give
        about 11 fC of channel charge to VCELL. On 0.55 pF of gate load VCELL
@@ -176,67 +189,168 @@ the review of the fixes that it led to. The fixes are part of the plan now.
        the project's own check holds it to the corner's VDD.
      - Startup bench and that voltage check, not written yet.
 
-Second review of the plan
--------------------------
+Third round
+-----------
 
-The second review of the plan read the fixed plan again and found the three
-cases below. They come from reading the plan, and nothing was simulated. The
-arithmetic of each case was redone, and each holds for the plan as it
-stands. None of the parts concerned is built yet, so each fix is to be
-adopted before its part is drawn or its bench is written. In particular, you
-should not take the conversion timing of the plan into a bench before Reset is
-lengthened as case 2 describes.
+Findings 14 to 16 came from a later reading of the plan and the
+specification, without simulation. The arithmetic of each was redone here and
+holds. Their fixes are part of the plan.
 
 .. list-table::
    :header-rows: 1
    :widths: 7 37 8 29 19
 
-   * - Case
+   * - Finding
      - Failing case
      - Severity
-     - Fix to adopt
+     - Fix
      - Covered by
-   * - 1
+   * - 14
      - At ff the booster puts VBL + VDD = 0.9 + 1.98 = 2.88 V on the gates of
        the antiphase dummy switches on the bitline side while SMP is low. At
        power-up with RST = 1 and SMP = 0, or after a long hold in which the
        bitline leaks down, the bitline is far below VBL, and their gate oxide
        holds about 2.8 V against the corner's VDD.
      - serious
-     - The dummy gates are boosted only for a short pulse after each sample
-       edge, while the bitline still sits at VBL, and are driven at plain VDD
-       otherwise. Plain VDD alone would leave them without a channel at fs,
-       -40 C, 1.62 V, for the reason of finding 3. The startup bench's
-       gate-voltage check also runs with SMP low and after a long pause.
-     - Startup bench with its gate-voltage check, not written yet.
-   * - 2
-     - At tt, after code 16, OUTP must fall 0.4 V within the 40 ns Reset
-       phase. Cc = 3 pF needs 1.2 pC, which 30 uA of stage-1 load current
-       delivers in 40 ns of slewing alone (29 ns with the 12 uA common-mode
-       allowance), and linear settling from 80 mV to 4 mV with a 5 ns time
-       constant adds about 15 ns. If RST falls while X+ is still 80 mV off,
-       the charge on its 0.6 pF adds about 24 mV, one cell step, to the next
-       result.
+     - The dummy gates are boosted only for a pulse of about 20 ns after each
+       sample edge and sit at 0 V otherwise. Plain VDD alone would leave them
+       without a channel at fs, -40 C, 1.62 V, for the reason of finding 3.
+     - Startup bench with its gate-voltage check, with SMP low and after a
+       long hold, not written yet. The switch study (cim/switches.py) holds
+       the booster devices to the corner's VDD in their steady states only.
+   * - 15
+     - At tt, after code 16, OUTP must fall 0.4 V within a 40 ns Reset. With
+       Cc = 3 pF, 30 uA of stage-1 current needs 40 ns of slewing alone, and
+       linear settling adds about 15 ns. A summing node left 80 mV off puts
+       about one step into the next result.
      - serious
-     - The sizing study's budget gets a term for reset slewing and settling.
-       Reset is lengthened by about 25 ns, and the later edges move with it
-       into the 53 ns of Hold that the settling limit leaves spare.
-     - Transfer bench with the codes back to back (16 before 0), not written
-       yet.
-   * - 3
-     - At tt, the transfer bench measures the mismatch INL for one fixed row
-       order, but other sets of active cells can exceed the specification's
-       0.5 step. With the 1/2 current source at 4.9 % sigma, the weakest 8 of
-       16 cells fall short together by about 16 x 0.8 x 4.9 % / 2 = 0.31 step
-       in an average sample and about 0.42 step in the worst of 20. With the
-       VCELL bow of finding 11 of the same sign at mid-code the error is
-       about 0.57 step, while the fixed-order sweep reports at most about
-       0.45.
+     - Reset is 65 ns, and the sizing study budgets slewing and settling to
+       0.05 step within 60 ns at every corner.
+     - The sizing study's conversion transient, code 16 then code 0, at every
+       corner (doc/sizing.rst), and ``test_reset_time`` and
+       ``test_reset_fall_rate`` of tests/test_sizing.py, which compare the
+       hand analysis with that transient at tt. The transfer bench is not
+       written yet.
+   * - 16
+     - At tt with a 1/2 current source at 4.9 % sigma, the weakest 8 of 16
+       cells fall short together by about 0.31 step in an average sample and
+       0.42 in the worst of 20, about 0.57 with the bow, while a fixed row
+       order reports at most about 0.45.
      - serious
-     - In each mismatch sample the bench derives every cell's deviation from
-       the sweep, and inl_steps reports the worst set of cells for each
-       count, bow included.
-     - Mismatch runs of the transfer bench, not written yet.
+     - The INL is taken for the worst set of cells at each count, bow
+       included, and the current-source device and the VCELL capacitance are
+       sized together for that figure.
+     - ``worst_set_inl`` of cim/inl.py with its cases in tests/test_inl.py,
+       and the VCELL study's 20 mismatch samples at tt (doc/sizing.rst, Read
+       stack and VCELL). The transfer bench is not written yet.
+
+Review of the third-round fixes
+-------------------------------
+
+One more review of the requirements and the changed plan showed no serious
+fault and the seven minor ones below, each fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 37 8 29 19
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At ff, -40 C, code 16, X+ sits 42 mV below VBL and the switch drops
+       8 mV, so a gate boosted to exactly VBL + VDD puts about 2.015 V
+       across the switch against 1.98 V.
+     - minor
+     - Boost to about 0.1 V below VBL + VDD, which leaves 0.56 V of overdrive
+       at fs, -40 C.
+     - The switch study (cim/switches.py and tests/test_switches.py), which
+       reports the boosted level and R_on at every corner
+       (doc/sizing.rst, Switches and boosters). The startup and kickback
+       benches are not written yet.
+   * - 18
+     - At tt with a 1 ns gate edge, 1 to 5 % of the switch's channel charge
+       reaches the 28 fF bitline, while a boosted half-size dummy takes about
+       1.2 fC from it, a step of about +35 mV.
+     - minor
+     - Size the dummy from a simulation of the charge split and the overlap
+       feedthrough.
+     - ``size_dummy`` of cim/switches.py and the kickback runs of the switch
+       study. The kickback bench is not written yet.
+   * - 19
+     - At ff, -40 C, a dummy gate at plain VDD while SMP is high is already
+       on before the sample edge.
+     - minor
+     - The dummy gate is 0 V while SMP is high, pulsed after the edge, and
+       0 V for the rest of Hold.
+     - Kickback bench at every corner, not written yet.
+   * - 20
+     - At fs, -40 C, with a 1 us supply ramp, 22 pF on VCELL charged by a
+       1 uA replica reaches 0.77 V after about 17 us, while the outputs
+       already hold the reset level.
+     - minor
+     - A buffered VCELL, or a faster replica with a start-up precharge, and
+       ready_us also waits for a correct code-16 conversion.
+     - The VCELL study (cim/vcell.py and tests/test_vcell.py) reports the
+       time for code 16 to read within half a step after a 1 us ramp at
+       every corner. The startup bench is not written yet.
+   * - 21
+     - At tt, after a run of code-16 conversions, a replica with a time
+       constant of about 2 us leaves VCELL 0.5 mV low, so code 16 reads
+       0.09 step low.
+     - minor
+     - A code-16 kick must decay to 0.02 step within one conversion.
+     - The VCELL study, which reads codes 16 and 8 after a code-16 run and
+       after idle conversions at every corner. The transfer bench is not
+       written yet.
+   * - 22
+     - With the capm spacing, the bottom-plate spacing and a dummy ring, the
+       MIM array is about 11,300 to 12,700 um2 and the VCELL capacitor about
+       2,700 to 3,000 um2, about 19,000 to 20,700 um2 before routing.
+     - minor
+     - The budget uses the real pitch, and devices may sit under the MIM
+       array.
+     - The area stretch row, once the block is laid out.
+   * - 23
+     - Each cell deviates by about 0.43 mV at 1.7 %, while reltol = 1e-3
+       allows about 1 mV on a 1.3 V node.
+     - minor
+     - The benches run at reltol = 1e-4.
+     - The [spice] options of signoff/cim_column.toml and every run of
+       cim/spice.py use reltol = 1e-4. The test that compares one code at two
+       tolerances belongs to the transfer bench and is not written yet.
+
+Finding from a probe of the op-amp
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 37 8 29 19
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - In unity feedback, a 0.4 V falling step on one output draws about
+       60 uA through Cc = 1.5 pF from the cascode source against about 19 uA
+       of stage-1 PMOS current. The cascode cuts off, the compensation is
+       lost, and with a stiff common-mode loop both outputs latch near 0.1 to
+       0.2 V.
+     - serious
+     - Keep Cc times the fastest fall under the stage-1 PMOS current, or
+       limit the fall, and let the start-up detector release a latched
+       amplifier. Here a fixed sink on each stage-1 output keeps its cascode
+       on, and the common-mode feedback raises the controlled loads while the
+       summing nodes sit high in reset.
+     - The sizing study's conversion transient at every corner, which
+       reports the least cascode current, the lowest output and the
+       detector's output during the reset after code 16 (doc/sizing.rst),
+       and ``test_cascode_kept_on`` of tests/test_sizing.py. The transfer
+       bench is not written yet.
 
 Parts found sound
 -----------------

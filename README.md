@@ -19,10 +19,12 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the Python packages into it and builds every layout
-and netlist into `build/gds` and `build/spice`. `make test` runs the pytest suite, runs
-`signoff run` on every configuration in `signoff/`, and prints the open items of
-`signoff/pending`. CI runs `.ci/run`, which calls both.
+`make` creates `.venv`, installs the Python packages into it, builds every layout
+and netlist of the library into `build/gds` and `build/spice`, and checks that the
+committed op-amp schematic holds the sizes that `cim/sizing.py` derives. `make test`
+runs the pytest suite, the matching checks and the sizing study, runs `signoff run`
+on every configuration in `signoff/`, and prints the open items of `signoff/pending`.
+CI runs `.ci/run`, which calls both.
 
 gdsfactory is pinned to 9.45.0, the newest version that the package registry serves for
 Python 3.11. Python 3.11 or newer is needed.
@@ -207,6 +209,99 @@ and both faults are caught.
 No release tag is cut, because `signoff/pending` still holds the rows of the block.
 The guard ring is signed off as part of every cell. It is not a cell of its own,
 because signoff's LVS refuses a cell whose schematic holds no device.
+
+## The read-out op-amp
+
+The read-out's op-amp is a fully differential two-stage amplifier in
+`spice/opamp.spice`. An NMOS input pair feeds cascoded PMOS loads, each stage-1
+output drives an NMOS common-source stage, and the compensation capacitor runs from
+each output to the source of the stage-1 PMOS cascode on its own side. Part of each
+stage-1 load follows the common-mode feedback, which compares XP and XN with VBL.
+A start-up detector pulls the stage-1 outputs down while both summing nodes sit low.
+The schematic holds nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices only, and has no
+layout yet.
+
+| Port | Direction | Description |
+|---|---|---|
+| XP, XN | input | Summing nodes. OUTP rises when XP falls below XN |
+| OUTP, OUTN | output | Differential output |
+| VBL | input | Common-mode level of the summing nodes, 0.9 V |
+| IBIAS | input | 5 uA into the pin |
+| VDD, VSS | supply | 1.8 V and ground |
+
+### Sizing
+
+The sizes are derived in `cim/sizing.py` from the specification's limits, the plan's
+budgets and the device tables in `cim/tables/`. `make tables` sweeps nfet_01v8 and
+pfet_01v8 at the five corners of the specification and rewrites the tables. `make
+sizing` writes `spice/opamp.spice` from `spice/templates/opamp.spice`, predicts the
+op-amp's figures by hand analysis at every corner, simulates the benches, a code-16
+conversion followed by a reset, the switches and boosters (`cim/switches.py`) and the
+read stack with its VCELL drive (`cim/vcell.py`), and writes `doc/sizing.rst`. The
+study takes about 7 minutes on two cores. It exits with 1 when a figure misses a
+limit of the specification or a budget of the plan, unless `signoff/pending` holds
+the miss. `make test` runs the same study into `build/sizing/` and checks that the
+committed schematic holds the derived sizes.
+
+### Benches
+
+The benches are plain ngspice decks that print `name = value`. Until the read-out is
+drawn, the loop and noise benches place Cf, Cs, the switches and the bitline
+capacitance as kit devices, with ideal sources for the boosted gate levels.
+
+| Bench | Figure | Configuration |
+|---|---|---|
+| `benches/openloop.sp` | gain_db | Differential gain at 10 Hz, with a DC servo through large inductors |
+| `benches/noise.sp` | vn_1mhz_nv | Noise at 1 MHz referred to a source in series with one input, in the integrate configuration |
+| `benches/loop.sp` | pm_deg | Least phase margin by Tian's probe at both outputs, differential and common mode, in reset, integrate and hold |
+
+`tests/test_sizing.py` compares the hand analysis with these benches and with the
+conversion transient at tt, and checks the loop probe on a loop whose gain is known.
+
+### Sign-off of the column
+
+`signoff/cim_column.toml` includes the locked limits in
+`signoff/cim_column.limits.toml` and lists the op-amp with `layout = ""`, so that
+`signoff run` holds the schematic to the open-loop gain, phase margin and noise rows
+at all five corners. The rows themselves stay open in `signoff/pending` until the
+block is laid out and extracted, so the run ends in `SIGNOFF OPEN`.
+
+The schematic's figures from `signoff run signoff/cim_column.toml` on the commit that
+added the op-amp:
+
+| Corner | Open-loop gain (dB) | Phase margin (deg) | Noise at 1 MHz (nV/sqrt(Hz)) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 78.0 | 67.7 | 19.1 |
+| ss, 1.62 V, 125 C | 76.1 | 70.5 | 22.9 |
+| ff, 1.98 V, -40 C | 78.5 | 63.1 | 17.0 |
+| sf, 1.62 V, -40 C | 78.3 | 63.0 | 16.5 |
+| fs, 1.62 V, -40 C | 78.5 | 64.3 | 16.6 |
+| Limit | at least 60 | at least 55 | at most 25 |
+
+The least phase margin is the common-mode loop's in reset. In the run of `make sizing`
+that wrote `doc/sizing.rst`, one run of each bench at tt took 0.7 s (openloop), 0.5 s
+(noise) and 1.3 s (loop) of ngspice CPU time.
+
+### What the study leaves open
+
+- The switch study keeps every booster device within VDD in its steady states only.
+  With ideal 0.1 ns enable edges the driver outputs overshoot VDD by up to 0.13 V for
+  a moment, and no transient stress check exists yet.
+- Three nfets in each booster need an isolated p-well (deep n-well), because their
+  bodies sit at VBL or on the boost capacitor's bottom plate. gunlay has no deep
+  n-well yet, and the deep n-well diodes are not simulated.
+- The boosters have no mode that holds the gates at plain VDD until the start-up
+  detector releases them (design review, finding 13). The op-amp's detector has no
+  output port for it yet.
+- The bitline step at the sample edge with the 0.67/0.15 dummy is between -5.5 and
+  +4.6 mV over the corners in the switch study, against the kickback stretch row's
+  2 mV.
+- With Cc cut to a quarter, the common-mode loop has about 0 degrees of margin but
+  the held difference still settles, so the comp_cap_quarter_settling fault is
+  expected to go uncaught, as the design review's finding 5 says.
+- The hand analysis reads the differential margin low and the common-mode margin
+  high. Its least margin lands within 2 degrees of the loop bench at tt, which is
+  the only corner where a test compares them.
 
 ## Open items
 
