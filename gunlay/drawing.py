@@ -1,8 +1,13 @@
 """Cell drawing on a backend."""
 
+import re
+
 from . import rules
 from .backend import get_backend
-from .layers import PIN_LAYERS, layer_map
+from .layers import LABEL_LAYERS, PIN_LAYERS, layer_map
+
+# cell names that SPICE, GDS and Magic all take
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class LayoutError(ValueError):
@@ -20,6 +25,8 @@ class Drawing:
     """One flat cell, drawn in nanometres, with its shapes kept by layer."""
 
     def __init__(self, name, backend=None, kit="sky130"):
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise LayoutError(f"name: {name!r} is not a cell name, a letter and then letters, digits or underscores")
         self.name = name
         self.backend = backend or get_backend()
         self.layers = layer_map(kit)
@@ -38,12 +45,12 @@ class Drawing:
         return box
 
     def pin(self, name, layer, box):
-        """Draw a pin shape with its label on the pin layer of a routing layer."""
+        """Draw a pin shape on the pin purpose of a routing layer, and its text on the label purpose."""
         pin_layer = PIN_LAYERS[layer]
         self.rect(pin_layer, box)
         x = (box[0] + box[2]) // 2
         y = (box[1] + box[3]) // 2
-        self.backend.label(self.cell, self.layers[pin_layer], name, x - x % rules.GRID, y - y % rules.GRID)
+        self.backend.label(self.cell, self.layers[LABEL_LAYERS[layer]], name, x - x % rules.GRID, y - y % rules.GRID)
         self.ports.append(name)
 
     def marker(self, name, box):

@@ -12,18 +12,23 @@ SKY130_LAYERS = {
     "psdm": (94, 20),
     "li1": (67, 20),
     "li1_pin": (67, 16),
+    "li1_label": (67, 5),
     "mcon": (67, 44),
     "met1": (68, 20),
     "met1_pin": (68, 16),
+    "met1_label": (68, 5),
     "via": (68, 44),
     "met2": (69, 20),
     "met2_pin": (69, 16),
+    "met2_label": (69, 5),
     "via2": (69, 44),
     "met3": (70, 20),
     "met3_pin": (70, 16),
+    "met3_label": (70, 5),
     "via3": (70, 44),
     "met4": (71, 20),
     "met4_pin": (71, 16),
+    "met4_label": (71, 5),
     "via4": (71, 44),
     "met5": (72, 20),
     "capm": (89, 44),
@@ -39,6 +44,15 @@ PIN_LAYERS = {
     "met2": "met2_pin",
     "met3": "met3_pin",
     "met4": "met4_pin",
+}
+
+# Label purpose of each routing layer, where the port text goes
+LABEL_LAYERS = {
+    "li1": "li1_label",
+    "met1": "met1_label",
+    "met2": "met2_label",
+    "met3": "met3_label",
+    "met4": "met4_label",
 }
 
 KITS = {"sky130": SKY130_LAYERS}

@@ -11,7 +11,8 @@ DEVICES = ("nfet_01v8", "pfet_01v8")
 
 # Each transistor sits inside its guard ring. The sizes run from the smallest
 # legal device over typical analog ones and the plan's 2/4 current source to
-# a wide 80/1 device in 16 fingers.
+# a wide 80/1 device in 16 fingers, the widest and longest single finger, and
+# the widest 40 fingers of l = 1 um that the ring's taps cover against latch-up.
 TRANSISTORS = [
     {"device": device, **size}
     for size in (
@@ -21,6 +22,8 @@ TRANSISTORS = [
         {"w": 1, "l": 2, "fingers": 2},
         {"w": 2, "l": 4, "fingers": 1},
         {"w": 5, "l": 1, "fingers": 16, "gate_contacts": "both"},
+        {"w": 50, "l": 20, "fingers": 1},
+        {"w": 28.1, "l": 1, "fingers": 40},
     )
     for device in DEVICES
 ]

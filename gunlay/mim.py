@@ -5,7 +5,7 @@ import re
 from . import rules
 from .drawing import Drawing, LayoutError
 from .netlist import subcircuit, um
-from .transistor import Cell, to_nm
+from .transistor import MAX_WIDTH, Cell, to_nm
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 DUMMY = "VSS"
@@ -124,14 +124,14 @@ def mim_array(w, l, assignment, name=None, backend=None):
     one met4 trunk per top net and one met2 trunk per bottom net, which end on
     met3 buses above and below the array.
     """
-    width = to_nm("w", w)
-    length = to_nm("l", l)
+    width = to_nm("w", w, MAX_WIDTH)
+    length = to_nm("l", l, MAX_WIDTH)
     for parameter, value in (("w", width), ("l", length)):
         if value < CAPM_1_WIDTH:
             raise LayoutError(f"{parameter}: {value / 1000} um is under the {CAPM_1_WIDTH / 1000} um capm rule")
     rows = check_assignment(assignment)
     nets = ports(rows)
-    name = name or cell_name(width, length, rows)
+    name = cell_name(width, length, rows) if name is None else name
     units = with_dummy_ring(rows)
     drawing = Drawing(name, backend=backend)
     column_pitch = width + COLUMN_GAP

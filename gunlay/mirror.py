@@ -4,7 +4,7 @@ from . import rules
 from .drawing import Drawing, LayoutError
 from .netlist import mosfet, subcircuit
 from .rows import Gate, MatchedBlock, Row
-from .transistor import Cell, check_parameters, to_nm
+from .transistor import MAX_LENGTH, MAX_WIDTH, Cell, check_parameters, to_nm
 
 RAILS = {"nfet_01v8": "VSS", "pfet_01v8": "VDD"}
 
@@ -71,15 +71,15 @@ def mirror(device, w, l, cascode_l, units=(1, 1), name=None, backend=None):
     cascode fingers. The input IN is the gate of both mirror devices, VC the
     gate of both cascodes, and the rail is the sources and the ring.
     """
-    width = to_nm("w", w)
-    length = to_nm("l", l)
-    cascode_length = to_nm("cascode_l", cascode_l)
+    width = to_nm("w", w, MAX_WIDTH)
+    length = to_nm("l", l, MAX_LENGTH)
+    cascode_length = to_nm("cascode_l", cascode_l, MAX_LENGTH)
     check_parameters(device, width, length, 1, "bottom")
     if cascode_length < rules.MIN_LENGTH[device]:
         raise LayoutError(f"cascode_l: {cascode_length / 1000} um is under the {rules.MIN_LENGTH[device] / 1000} um rule for {device}")
     counts = check_units(units)
     rail = RAILS[device]
-    name = name or cell_name(device, width, length, cascode_length, counts)
+    name = cell_name(device, width, length, cascode_length, counts) if name is None else name
     drawing = Drawing(name, backend=backend)
 
     # draw the row and tie its input to the mirror gates

@@ -4,7 +4,7 @@ from . import rules
 from .drawing import Drawing, LayoutError
 from .netlist import mosfet, subcircuit
 from .rows import Gate, MatchedBlock, Row
-from .transistor import Cell, check_parameters, to_nm
+from .transistor import MAX_LENGTH, MAX_WIDTH, Cell, check_parameters, to_nm
 
 PATTERNS = {"ABBA": 1, "ABBA/BAAB": 2}
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
@@ -52,11 +52,11 @@ def pair(device, w, l, units=2, pattern="ABBA", name=None, backend=None):
     is two fingers around a drain, and units is the count per side. The tail S
     and the dummies' gates (tied to the ring B) are shared by both sides.
     """
-    width = to_nm("w", w)
-    length = to_nm("l", l)
+    width = to_nm("w", w, MAX_WIDTH)
+    length = to_nm("l", l, MAX_LENGTH)
     check_parameters(device, width, length, 1, "bottom")
     orders = sequences(pattern, units)
-    name = name or cell_name(device, width, length, units, pattern)
+    name = cell_name(device, width, length, units, pattern) if name is None else name
     drawing = Drawing(name, backend=backend)
 
     # draw the rows, the second one above the first

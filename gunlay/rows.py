@@ -5,8 +5,7 @@ from dataclasses import dataclass
 from . import rules
 from .contacts import SPACE, fit, grid
 from .drawing import LayoutError
-from .guard_ring import WIDTH as RING_WIDTH
-from .guard_ring import CLEARANCES, clear_box, guard_ring
+from .guard_ring import CLEARANCES, WIDTH, clear_box, guard_ring, tap_reach
 from .transistor import PAD_HEIGHT, POLY_CONTACT_GAP
 
 SIDES = ("bottom", "top")
@@ -21,6 +20,9 @@ LANDING_HALF_HEIGHT = VIA // 2 + rules.VIA_5A_MET1_ENCLOSURE_ONE_WAY
 BUS_HALF_HEIGHT = VIA2 // 2 + rules.VIA2_4_MET2_ENCLOSURE
 BUS_PITCH = 2 * BUS_HALF_HEIGHT + rules.MET2_2_SPACE
 BUS_END = VIA // 2 + rules.MET2_5_VIA_ENCLOSURE_ONE_WAY
+
+# The ring takes the body net's via on its met1 band, which must enclose it by via.4a across.
+RING_WIDTH = max(WIDTH, VIA + 2 * rules.VIA_4A_MET1_ENCLOSURE)
 BUS_END_AT_VIA2 = VIA2 // 2 + rules.VIA2_5_MET2_ENCLOSURE_ONE_WAY
 VERTICAL_HALF_WIDTH = VIA2 // 2 + rules.MET3_4_VIA2_ENCLOSURE
 VERTICAL_PITCH = 2 * VERTICAL_HALF_WIDTH + rules.MET3_2_SPACE
@@ -194,7 +196,7 @@ class MatchedBlock:
             drawing.rect("poly", (left, poly_low[index], left + gates[index].length, poly_high[index]))
 
         # cover each contact row with one npc strip
-        npc = rules.NPC_POLY_CONTACT_ENCLOSURE
+        npc = rules.LICON_15_NPC_ENCLOSURE
         for side, xs in bar_contacts.items():
             if xs:
                 row_y = contact_row[side]
@@ -288,7 +290,12 @@ class MatchedBlock:
 
         # ring the block clear of each of its layers, with its buses inside
         inner = clear_box(drawing, {**CLEARANCES, "met2": 0, "met3": 0})
-        implant_box = guard_ring(drawing, inner, kind, pin=body_pin)
+        reach = tap_reach(drawing.shapes["diff"], inner, RING_WIDTH)
+        if reach >= rules.LU_2_TAP_REACH:
+            raise LayoutError(
+                f"w: the diffusion lies {reach / 1000:.3f} um from the guard ring's tap contacts, past the "
+                f"{rules.LU_2_TAP_REACH / 1000} um latch-up reach of LU.2 and LU.3; draw a narrower finger or fewer units")
+        implant_box = guard_ring(drawing, inner, kind, width=RING_WIDTH, pin=body_pin)
         drawing.rect("nsdm" if kind == "ptap" else "psdm", implant_box)
 
         # tie the body net's buses to the ring's left band

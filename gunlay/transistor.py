@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from . import rules
 from .contacts import SPACE, fit, grid
 from .drawing import Drawing, LayoutError
-from .guard_ring import clear_box, guard_ring
+from .guard_ring import clear_box, guard_ring, tap_reach
 from .netlist import mosfet, subcircuit
 
 GATE_SIDES = ("bottom", "both")
@@ -19,11 +19,16 @@ PAD_HEIGHT = 2 * rules.snap(rules.MET1_6_AREA / (4 * METAL_HALF_WIDTH))
 # Keep the poly contact row far enough from the diffusion that the gate pad
 # clears the met1 of the diffusion columns, which start at the diffusion edge.
 POLY_CONTACT_GAP = rules.snap(max(
-    rules.LICON_POLY_CONTACT_TO_PDIFF,
+    rules.LICON_9_POLY_CONTACT_TO_PSDM + rules.NSDM_5A_DIFF_ENCLOSURE,
     rules.LICON_14_POLY_CONTACT_TO_DIFF,
     PAD_HEIGHT // 2 - CONTACT // 2 + rules.MET1_2_SPACE,
 ))
 BUS_HEIGHT = 230
+
+# largest sizes that the generators accept, in nm and fingers
+MAX_WIDTH = 50000
+MAX_LENGTH = 20000
+MAX_FINGERS = 100
 
 
 @dataclass
@@ -38,12 +43,16 @@ class Cell:
             handle.write(self.netlist)
 
 
-def to_nm(name, value):
-    """Convert a length in micrometres to nanometres on the grid."""
+def to_nm(name, value, largest=None):
+    """Convert a length in micrometres to nanometres on the grid, refusing one past the largest."""
+    if isinstance(value, bool):
+        raise LayoutError(f"{name}: {value!r} is not a length in um")
     try:
         nanometres = round(float(value) * 1000)
     except (TypeError, ValueError, OverflowError):
         raise LayoutError(f"{name}: {value!r} is not a length in um") from None
+    if largest is not None and nanometres > largest:
+        raise LayoutError(f"{name}: {value} um is over the largest {largest / 1000:g} um that gunlay draws")
     if abs(float(value) * 1000 - nanometres) > 1e-6 or nanometres % rules.GRID:
         raise LayoutError(f"{name}: {value} um is off the {rules.GRID} nm grid")
     return nanometres
@@ -54,12 +63,24 @@ def check_parameters(device, width, length, fingers, gate_contacts):
         raise LayoutError(f"device: unknown device {device!r}; choose from {', '.join(rules.DEVICES)}")
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise LayoutError(f"fingers: {fingers!r} is not a finger count of 1 or more")
+    if fingers > MAX_FINGERS:
+        raise LayoutError(f"fingers: {fingers} is over the largest {MAX_FINGERS} fingers that gunlay draws")
     if width < rules.MIN_WIDTH[device]:
         raise LayoutError(f"w: {width / 1000} um is under the {rules.MIN_WIDTH[device] / 1000} um rule for {device}")
     if length < rules.MIN_LENGTH[device]:
         raise LayoutError(f"l: {length / 1000} um is under the {rules.MIN_LENGTH[device] / 1000} um rule for {device}")
     if gate_contacts not in GATE_SIDES:
         raise LayoutError(f"gate_contacts: {gate_contacts!r} is not one of {', '.join(GATE_SIDES)}")
+
+
+def check_reach(drawing, inner, width, length, fingers):
+    """Refuse a cell whose diffusion lies past the latch-up reach of its ring's taps."""
+    reach = tap_reach(drawing.shapes["diff"], inner)
+    if reach >= rules.LU_2_TAP_REACH:
+        raise LayoutError(
+            f"w: {width / 1000:g} um with {fingers} fingers of l = {length / 1000:g} um puts diffusion "
+            f"{reach / 1000:.3f} um from the guard ring's tap contacts, past the {rules.LU_2_TAP_REACH / 1000} um "
+            f"latch-up reach of LU.2 and LU.3; draw a narrower finger or fewer fingers")
 
 
 def cell_name(device, width, length, fingers, gate_contacts):
@@ -83,7 +104,7 @@ def draw_gate_contacts(drawing, gate_left, gate_right, contact_y, pad_x):
     # contact the bar under npc
     xs = fit(bar_left, bar_right, CONTACT, SPACE, rules.LICON_8A_POLY_ENCLOSURE_ONE_WAY)
     grid(drawing, "licon", xs, [contact_y], CONTACT)
-    npc = rules.NPC_POLY_CONTACT_ENCLOSURE
+    npc = rules.LICON_15_NPC_ENCLOSURE
     drawing.rect("npc", (xs[0] - npc, contact_y - npc, xs[-1] + CONTACT + npc, contact_y + CONTACT + npc))
 
     # Strap the contacts out to the pad in li1, a grid step over the least area,
@@ -111,10 +132,10 @@ def transistor(device, w, l, fingers=1, gate_contacts="bottom", name=None, backe
     on the even diffusion columns and drains on the odd ones. S runs to a met1
     bus below the device and D to one above it, and the body is the ring.
     """
-    width = to_nm("w", w)
-    length = to_nm("l", l)
+    width = to_nm("w", w, MAX_WIDTH)
+    length = to_nm("l", l, MAX_LENGTH)
     check_parameters(device, width, length, fingers, gate_contacts)
-    name = name or cell_name(device, width, length, fingers, gate_contacts)
+    name = cell_name(device, width, length, fingers, gate_contacts) if name is None else name
     drawing = Drawing(name, backend=backend)
 
     # place gates and diffusion columns along x
@@ -172,6 +193,7 @@ def transistor(device, w, l, fingers=1, gate_contacts="bottom", name=None, backe
     # ring the device clear of each of its layers
     ring_inner = clear_box(drawing)
     ring_kind = "ptap" if device == "nfet_01v8" else "ntap"
+    check_reach(drawing, ring_inner, width, length, fingers)
     implant_box = guard_ring(drawing, ring_inner, ring_kind)
     drawing.rect("nsdm" if device == "nfet_01v8" else "psdm", implant_box)
 

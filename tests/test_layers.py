@@ -43,3 +43,10 @@ def test_made_up_kit_fails_in_a_drawing():
 def test_unknown_layer_fails():
     with pytest.raises(KeyError, match="nolayer"):
         layer("nolayer")
+
+
+def test_label_purposes():
+    layers = layer_map("sky130")
+    print("label purposes of li1 to met4", flush=True)
+    assert [layers[f"{name}_label"] for name in ("li1", "met1", "met2", "met3", "met4")] == [
+        (67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]

@@ -63,6 +63,9 @@ def test_array_is_marked():
 
 
 BAD = [
+    ({"w": 1e9}, "w"),
+    ({"l": True}, "l"),
+    ({"name": "array 1"}, "name"),
     ({"w": 0.995}, "w"),
     ({"l": 0.5}, "l"),
     ({"w": "wide"}, "w"),

@@ -53,6 +53,10 @@ def test_netlist(device, rail):
 
 
 BAD = [
+    ({"w": 1e9}, "w"),
+    ({"cascode_l": True}, "cascode_l"),
+    ({"l": 20.005}, "l"),
+    ({"name": "lib/mirror"}, "name"),
     ({"units": (0, 1)}, "units"),
     ({"units": (1,)}, "units"),
     ({"units": 2}, "units"),

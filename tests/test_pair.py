@@ -62,6 +62,10 @@ def test_marker_names_the_group():
 
 
 BAD = [
+    ({"w": 1e9}, "w"),
+    ({"w": True}, "w"),
+    ({"w": 30, "units": 16}, "w"),
+    ({"name": "pair 1"}, "name"),
     ({"units": 3}, "units"),
     ({"units": 0}, "units"),
     ({"units": True}, "units"),

@@ -33,3 +33,19 @@ def test_contact_count_just_past_one():
 def test_span_too_short_for_a_contact():
     with pytest.raises(LayoutError, match="contacts"):
         fit(0, 285, 170, SPACE, 60)
+
+
+def test_ring_width_is_bound_by_the_met1_strap():
+    from gunlay.guard_ring import WIDTH
+    print(f"ring width {WIDTH} nm", flush=True)
+    assert WIDTH == rules.MCON_1_SIZE + 2 * rules.MET1_4_MCON_ENCLOSURE
+    assert WIDTH > rules.LICON_1_SIZE and WIDTH > rules.LI_1_WIDTH
+
+
+@pytest.mark.parametrize("width", [230, 260, 290])
+def test_corner_contacts_keep_mcon_spacing(width):
+    from gunlay.guard_ring import corner_clearance
+    offset = corner_clearance(width) + (width - rules.LICON_1_SIZE) // 2
+    print(f"ring of {width} nm: corner contacts {offset} nm apart each way", flush=True)
+    assert offset * 2 ** 0.5 >= rules.MCON_2_SPACE
+    assert (offset - rules.GRID) * 2 ** 0.5 < rules.MCON_2_SPACE or corner_clearance(width) == 0

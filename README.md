@@ -52,9 +52,15 @@ but the configuration is not signed off.
 | Guard ring | `gunlay.guard_ring` | inner box in nm, `kind` (ptap or ntap), `width` | Wires only |
 
 Every cell sits inside its guard ring, which is its body contact. A pfet cell and
-its n-tap ring sit in their own n-well.
+its n-tap ring sit in their own n-well. The ring's tap, li1 and met1 bands are 0.23 um
+wide, the least that lets met1 enclose the mcon row by 0.03 um on both sides (met1.4).
+The rings of the pair and the mirror are 0.26 um wide, because their met1 band also
+takes the body net's via (via.4a).
 
-A transistor cell labels its ports on met1.
+Each port is a pin shape on the pin purpose of its metal (68/16 for met1) with its
+text on the label purpose (68/5 for met1, 69/5 for met2 and so on), which is where
+the kit's KLayout LVS deck and Magic read port names. A transistor cell labels its
+ports on met1.
 
 | Port | Where |
 |---|---|
@@ -112,7 +118,21 @@ plates of a capacitor adds about 0.6%.
 
 A parameter that cannot be drawn (no fingers, a width or length under the rule or off
 the 5 nm grid, an unknown device, an odd unit count for the pair) raises
-`gunlay.LayoutError`, whose message begins with the parameter's name.
+`gunlay.LayoutError`, whose message begins with the parameter's name. A boolean is not
+a length. A cell name must be a letter followed by letters, digits and underscores.
+
+| Parameter | Largest value drawn |
+|---|---|
+| `w`, per finger | 50 um |
+| `l` | 20 um |
+| `fingers` | 100 |
+
+Every point of a transistor's diffusion must also lie within the latch-up reach of
+its ring's tap contacts (LU.2 for an nfet, LU.3 for a pfet). Magic's deck grows the
+contacts by 14.915 um for that check, and the generator measures the same reach on
+the cell it draws, so a cell too large in both directions raises `LayoutError` on
+`w`. The widest finger that 40 fingers of l = 1 um allow is 28.105 um, and the
+longest l that two fingers of w = 50 um allow is 14 um on the 1 um steps tried.
 
 ```python
 import gunlay
@@ -195,13 +215,13 @@ fail.
 
 The first release of the plan is gunlay with its five primitives and four matching
 checks. `signoff run signoff/gunlay.toml --release` ends in `SIGNOFF PASS gunlay` on
-the commit that added the capacitor-group checks. All 31 cells of `gunlay/library.py`
-pass DRC on both decks, LVS and extraction, the mirror row is met at all five corners,
-and both faults are caught.
+the commit that shrank the guard ring and bounded the transistor's sizes. All 35 cells
+of `gunlay/library.py` pass DRC on both decks, LVS and extraction, the mirror row is
+met at all five corners, and both faults are caught.
 
 | Primitive | Cells | Sizes |
 |---|---|---|
-| Transistor | 12 | nfet and pfet from 0.42/0.15 in one finger to 5/1 in 16 fingers, with the 2/4 current source |
+| Transistor | 16 | nfet and pfet from 0.42/0.15 in one finger to 5/1 in 16 fingers, with the 2/4 current source, the largest single finger (50/20) and 28.1/1 in 40 fingers at the latch-up reach |
 | Pair | 10 | nfet and pfet from 0.42/0.15 with 2 units per side to 80/1 per side in 8 fingers on one row and in 16 fingers on two rows |
 | Mirror | 6 | nfet and pfet from 0.42/0.15 with a 0.15 um cascode to 2/4 with a 1 um cascode at 1:2 |
 | MIM array | 3 | 2 um units with two capacitors, 5 um units and 10 um units with the block's six |
