@@ -997,7 +997,7 @@ def main(argv=None):
         return 0
     corners = [entry["name"] for entry in spice.corners()]
 
-    # predict by hand at every corner
+    # predict from the hand analysis at every corner
     predicted = {corner: predict(sizes, corner) for corner in corners}
     quartered = {corner: predict(quarter(sizes), corner) for corner in corners}
     print("sizing: predictions made at " + ", ".join(corners), flush=True)
