@@ -45,6 +45,7 @@ Xbitlinen rbln 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
 
 .control
 let worst = 1000
+let counted = 0
 
 * phases 1 to 3 are reset, integrate and hold
 foreach phase 1 2 3
@@ -91,12 +92,20 @@ foreach phase 1 2 3
     meas ac phase_at_crossing find phase at = crossing
     let margin = 180 + phase_at_crossing
     echo "phase $phase mode $mode crossing_hz $&crossing margin_deg $&margin"
+    if margin > -360 & margin < 360
+      let counted = counted + 1
+    end
     if margin < worst
       let worst = margin
     end
   end
 end
 
+* A margin that was not a number leaves fewer than six counted, and fails the row.
+if counted < 6
+  echo "only $&counted of 6 margins are numbers"
+  let worst = -1000
+end
 let pm_deg = worst
 print pm_deg
 .endc

@@ -598,8 +598,6 @@ def simulate_corner(corner, sizes, switch_width, switch_length, folder=BUILD):
     # noise at 1 MHz
     output = spice.run(bench_deck("noise", entry, design), folder / "noise", times=times)
     figures["vn_1mhz_nv"] = spice.figure(output, "vn_1mhz_nv")
-    figures["cpu_seconds"] = {Path(run).name if Path(run).parent.name in netlists else Path(run).name: seconds
-                              for run, seconds in times.items()}
     figures["cpu"] = times
     return corner, figures
 

@@ -225,3 +225,10 @@ def test_bench_loads_follow_the_study(bench):
     assert text.count(f"cap_mim_m3_1 W={unit} L={unit} m={sizing.FEEDBACK_UNITS}") == 2
     assert text.count(f"cap_mim_m3_1 W={unit} L={unit} m={sizing.SAMPLING_UNITS}") == 2
     assert text.count(f"nfet_01v8 {switch} nf=1") == 4
+
+
+def test_loop_bench_fails_when_a_margin_is_not_a_number(tmp_path):
+    figure, _ = sizing.run_bench("loop", "tt", "pm_deg", folder=tmp_path, replace={
+        "let margin = 180 + phase_at_crossing": "let margin = (180 + phase_at_crossing) * 1e400"})
+    report(f"loop bench with infinite margins prints pm_deg = {figure}")
+    assert figure < sizing.LIMITS["phase_margin"]
