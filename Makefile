@@ -19,17 +19,21 @@ $(VENV)/installed: pyproject.toml
 layouts: $(VENV)/installed
 	$(PY) -m gunlay.build build
 
-# check that the committed op-amp schematic holds the derived sizes
+# check that the committed schematics hold the derived sizes and the bench its schedule
 netlists: $(VENV)/installed
 	$(PY) -m cim.sizing --check-netlist
+	$(PY) -m cim.schematics --check
+	$(PY) -m cim.stimulus --check
 
 # sweep the kit's devices into the tables that the sizing code reads
 tables: $(VENV)/installed
 	$(PY) -m cim.tables
 
-# write the op-amp schematic, run the whole sizing study and write doc/sizing.rst
+# write the schematics and the transfer bench, run the whole sizing study and write doc/sizing.rst
 sizing: $(VENV)/installed
 	$(PY) -m cim.sizing --netlist
+	$(PY) -m cim.schematics
+	$(PY) -m cim.stimulus
 	$(PY) -m cim.sizing
 
 # run the sizing study into build/, failing on any miss that signoff/pending does not hold

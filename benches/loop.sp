@@ -12,7 +12,7 @@ Vreset reset 0 {reset_on * (0.9 + vdd - 0.1)}
 Vsample sample 0 {sample_on * (0.9 + vdd - 0.1)}
 
 * place the op-amp with a probe at each output
-Xdut xp xn ap an vbl ibias vdd 0 opamp
+Xdut xp xn ap an vbl ibias ready vdd 0 opamp
 Vprobep bp ap dc 0 ac 0
 Iprobep 0 ap dc 0 ac 0
 Vproben bn an dc 0 ac 0

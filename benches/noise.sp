@@ -31,7 +31,7 @@ Xbitlinen rbln 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
 
 * refer the noise to a source in series with one input
 Vinput xp sump dc 0 ac 1
-Xdut xp sumn outp outn vbl ibias vdd 0 opamp
+Xdut xp sumn outp outn vbl ibias ready vdd 0 opamp
 
 * start the operating point near its normal state
 .nodeset v(xp)=0.9 v(sump)=0.9 v(sumn)=0.9 v(outp)=0.9 v(outn)=0.9 v(rblp)=0.9 v(rbln)=0.9

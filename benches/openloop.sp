@@ -17,7 +17,7 @@ Vcommon inn 0 0
 Xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
 Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
 
-Xdut xp xn outp outn vbl ibias vdd 0 opamp
+Xdut xp xn outp outn vbl ibias ready vdd 0 opamp
 
 * start the operating point near its normal state
 .nodeset v(xp)=0.9 v(xn)=0.9 v(outp)=0.9 v(outn)=0.9

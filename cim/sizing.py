@@ -172,6 +172,11 @@ def derive(corner="tt", compensation_units=None):
     sizes["detector_pull_down_w"] = 1
     sizes["detector_pull_down_l"] = 0.5
 
+    # ready flag, a minimum inverter
+    sizes["logic_n_w"] = 0.42
+    sizes["logic_p_w"] = 0.84
+    sizes["logic_l"] = 0.15
+
     # compensation from the phase-margin prediction
     if compensation_units is None:
         compensation_units = choose_compensation(sizes)
@@ -418,7 +423,7 @@ Xswitchp rblp sample xp 0 sky130_fd_pr__nfet_01v8 W={switch_width} L={switch_len
 Xswitchn rbln sample xn 0 sky130_fd_pr__nfet_01v8 W={switch_width} L={switch_length} nf=1
 Xbitlinep rblp 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
 Xbitlinen rbln 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
-Xdut xp xn outp outn vbl ibias vdd 0 opamp
+Xdut xp xn outp outn vbl ibias ready vdd 0 opamp
 .nodeset v(xp)=0.9 v(xn)=0.9 v(outp)=0.9 v(outn)=0.9 v(rblp)=0.9 v(rbln)=0.9
 .nodeset v(xdut.yp)=0.81 v(xdut.yn)=0.81 v(xdut.sp)=1.25 v(xdut.sn)=1.25 v(xdut.tail)=0.22
 .nodeset v(xdut.det)=0 v(xdut.dm)=0 v(xdut.tc1)=0.1 v(xdut.tc2)=0.1
@@ -713,6 +718,8 @@ def switch_checks(switches):
          "max": SWITCH_RESISTANCE, "values": {c: switches[c]["r_on_vg_ohm"] for c in corners}},
         {"name": "booster device voltage over VDD", "source": "switch study, steady states", "unit": "V", "max": 0.001,
          "values": {c: switches[c]["stress_v"] - switches[c]["vdd"] for c in corners}},
+        {"name": "device voltage over VDD before READY", "source": "switch study, steady states", "unit": "V",
+         "max": 0.001, "values": {c: switches[c]["hold_stress_v"] - switches[c]["vdd"] for c in corners}},
     ]
 
 
@@ -912,12 +919,14 @@ def write_report(file, sizes, predicted, quartered, simulated, switches, cells, 
     # switches
     text += ["Switches and boosters", "---------------------", "",
              "The figures come from cim/switches.py, with each switch's gate at the level that the booster "
-             "reaches at that corner.", ""]
+             "reaches at that corner. The last two rows come from a copy of SW_VG's booster with READY low and "
+             "its switches at 0 V, as at power-up.", ""]
     keys = [("R_on, reset switch (Ohm)", "r_on_reset_ohm", 3), ("R_on, virtual-ground switch (Ohm)", "r_on_vg_ohm", 3),
             ("R_on x Cf (ns)", "reset_tau_ns", 3), ("Boosted gate (V)", "boost_v", 4),
             ("Below VBL + VDD (V)", "boost_margin_v", 3), ("VBL charge per turn-on (fC)", "boost_charge_fc", 3),
             ("Bitline step at the sample edge (mV)", "kickback_edge_mv", 3),
-            ("Bitline step at the end of the dummy pulse (mV)", "kickback_pulse_end_mv", 3)]
+            ("Bitline step at the end of the dummy pulse (mV)", "kickback_pulse_end_mv", 3),
+            ("SW_VG gate before READY (V)", "hold_v", 4), ("VBL current before READY (uA)", "hold_vbl_ua", 3)]
     rows = [[title] + [number(switches[c][key], digits) for c in corners] for title, key, digits in keys]
     text += [rst_table(["Figure"] + corners, rows)]
     from cim import switches as switch_study

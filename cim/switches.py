@@ -73,6 +73,14 @@ SIZES = {
     "inverter_n_width": 0.42,
     "inverter_p_width": 0.84,
     "logic_length": 0.15,
+
+    # Hold the reference at VSS until the op-amp is ready. The two devices that pass VBL to it are
+    # 2 um long, which keeps the current that they draw against the clear device to 10 to 40 uA,
+    # and only until ready (python -m cim.switches). At 4 um the boosted level fell by 40 mV at
+    # ff in a run of the booster alone.
+    "reference_width": 0.42,
+    "reference_length": 2.0,
+    "clear_width": 1.0,
 }
 
 # switch groups: booster cell, width entry, on time within a conversion
@@ -81,6 +89,9 @@ GROUPS = {
     "virtual_ground": ("switch_booster", "virtual_ground_width", 0.0, SAMPLE_EDGE),
     "dummy": ("dummy_booster", "dummy_width", SAMPLE_EDGE, SAMPLE_EDGE + DUMMY_PULSE),
 }
+
+# name of the copy of SW_VG's booster that runs with READY low
+HOLD = "hold"
 
 # booster runs: conversions, start of the first, the conversion measured
 CONVERSIONS = 2
@@ -128,46 +139,19 @@ def route_capacitance(length, root=None):
 
 
 def booster_cell(name, capacitor_side, sizes):
-    """Return one booster subcircuit with ports on, gate, vbl, vdd and vss.
+    """Return one booster subcircuit from spice/templates/booster.spice, ports ON READY GATE VBL VDD VSS.
 
-    While on is low the gate sits at vss and the boost capacitor's top plate
-    at vbl. When on rises the bottom plate goes to vdd and the pass device
-    shares the top plate with the gate, which lands a little below vbl + vdd."""
-    length = sizes["logic_length"]
-    switch_length = sizes["switch_length"]
-
-    def fet(device, kind, drain, gate, source, body, width, channel=length):
-        model = NFET if kind == "n" else PFET
-        return f"x{device} {drain} {gate} {source} {body} {model} W={width:g} L={channel:g} nf=1"
-
-    return "\n".join([
-        f".subckt {name} on gate vbl vdd vss",
-        "* invert the enable",
-        fet("off_n", "n", "off", "on", "vss", "vss", sizes["inverter_n_width"]),
-        fet("off_p", "p", "off", "on", "vdd", "vdd", sizes["inverter_p_width"]),
-        "* drive the boost capacitor one stage after the pump capacitor",
-        fet("bottom_n", "n", "boost_bottom", "off", "vss", "vss", sizes["driver_n_width"]),
-        fet("bottom_p", "p", "boost_bottom", "off", "vdd", "vdd", sizes["driver_p_width"]),
-        "* Drive the pump capacitor with a weak pull-up, so that at turn-off its",
-        "* bottom plate rises only after the boost capacitor's has fallen.",
-        fet("pump_n", "n", "pump_bottom", "on", "vss", "vss", sizes["pump_driver_n_width"]),
-        fet("pump_p", "p", "pump_bottom", "on", "vdd", "vdd", sizes["pump_driver_p_width"]),
-        "* Use MIM capacitors. About vbl sits across them in both states, near",
-        "* where a MOS capacitor's value moves most, and the bottom plate's",
-        "* parasitic then loads the driver instead of the boosted node.",
-        f"xboost boost_top boost_bottom {MIM} W={capacitor_side:g} L={capacitor_side:g}",
-        f"xpump pump_top pump_bottom {MIM} W={sizes['pump_capacitor_side']:g} L={sizes['pump_capacitor_side']:g}",
-        "* pass the top plate to the gate, well on the top plate",
-        fet("pass", "p", "gate", "vbl", "boost_top", "boost_top", sizes["pass_width"], switch_length),
-        "* The three nfets below sit in isolated p-wells in deep n-well. A body at",
-        "* vss would put the boosted level across their drain junctions.",
-        "* discharge the gate into the bottom plate",
-        fet("discharge", "n", "gate", "vdd", "boost_bottom", "boost_bottom", sizes["discharge_width"], switch_length),
-        "* precharge both top plates to vbl, each gated by the other",
-        fet("precharge", "n", "boost_top", "pump_top", "vbl", "vbl", sizes["precharge_width"], switch_length),
-        fet("pump_precharge", "n", "pump_top", "boost_top", "vbl", "vbl", sizes["precharge_width"], switch_length),
-        f".ends {name}",
-    ])
+    While ON is low the gate sits at VSS and the boost capacitor's top plate at the reference. When
+    ON rises the bottom plate goes to VDD and the pass device shares the top plate with the gate,
+    which lands a little below the reference plus VDD. The reference is VBL once READY is high."""
+    template = spice.ROOT / "spice" / "templates" / "booster.spice"
+    values = dict(sizes, name=name, capacitor_side=capacitor_side)
+    try:
+        text = template.read_text().format(**{key: f"{value:g}" if isinstance(value, float) else value
+                                              for key, value in values.items()})
+    except KeyError as error:
+        raise spice.SimulationError(f"{template} names a size that is not given: {error}") from error
+    return text[text.index(".subckt"):]
 
 
 def booster_netlist(sizes=SIZES):
@@ -262,9 +246,9 @@ def conversion_start(index):
     return START + index * PERIOD
 
 
-def booster_nets(text, cell, group):
+def booster_nets(text, cell, group, ready="vdd"):
     """Return {node of the booster: net of the booster run} for one group, "0" for ground."""
-    ports = dict(zip(cell_ports(text, cell), [f"on_{group}", f"gate_{group}", f"vbl_{group}", "vdd", "0"]))
+    ports = dict(zip(cell_ports(text, cell), [f"on_{group}", ready, f"gate_{group}", f"vbl_{group}", "vdd", "0"]))
     nets = {}
     for _, terminals in cell_devices(text, cell):
         for node in terminals:
@@ -294,7 +278,7 @@ def booster_deck(corner, sizes=SIZES):
                   f"von_{group} on_{group} 0 pulse(0 {{vdd}} {START + on:.4e} {LOGIC_EDGE:.1e} {LOGIC_EDGE:.1e} "
                   f"{off - on - LOGIC_EDGE:.4e} {PERIOD:.4e})",
                   f"vvbl_{group} vbl_{group} 0 {VBL}",
-                  f"x{group} on_{group} gate_{group} vbl_{group} vdd 0 {cell}",
+                  f"x{group} on_{group} vdd gate_{group} vbl_{group} vdd 0 {cell}",
                   "* ideal capacitor standing for the met1 route to the gates",
                   f"croute_{group} gate_{group} 0 {route:.4e}"]
 
@@ -313,6 +297,24 @@ def booster_deck(corner, sizes=SIZES):
             for state, time in (("on", start + off - 2e-9), ("off", start + PERIOD - 2e-9)):
                 if net != "0":
                     control.measure(f"node_{group}_{state}_{node}", f"find v({net}) at={time:.4e}")
+
+    # hold a copy with READY low, its switches at 0 V as at power-up
+    on, off = GROUPS["virtual_ground"][2:]
+    lines += ["* hold copy: SW_VG's booster before READY, ideal enable, own vbl source",
+              f"von_{HOLD} on_{HOLD} 0 pulse(0 {{vdd}} {START + on:.4e} {LOGIC_EDGE:.1e} {LOGIC_EDGE:.1e} "
+              f"{off - on - LOGIC_EDGE:.4e} {PERIOD:.4e})",
+              f"vvbl_{HOLD} vbl_{HOLD} 0 {VBL}",
+              f"x{HOLD} on_{HOLD} 0 gate_{HOLD} vbl_{HOLD} vdd 0 switch_booster",
+              f"croute_{HOLD} gate_{HOLD} 0 {route:.4e}"]
+    for index in range(1, sizes["gates_per_booster"] + 1):
+        lines.append(f"xswitch_{HOLD}_{index} 0 gate_{HOLD} 0 0 {NFET} "
+                     f"W={sizes['virtual_ground_width']:g} L={length:g} nf=1")
+    control.measure(f"level_{HOLD}", f"find v(gate_{HOLD}) at={start + off - 2e-9:.4e}")
+    control.measure(f"current_{HOLD}", f"avg i(vvbl_{HOLD}) from={start:.4e} to={start + PERIOD:.4e}")
+    for node, net in booster_nets(text, "switch_booster", HOLD, "0").items():
+        for state, time in (("on", start + off - 2e-9), ("off", start + PERIOD - 2e-9)):
+            if net != "0":
+                control.measure(f"node_{HOLD}_{state}_{node}", f"find v({net}) at={time:.4e}")
 
     # time the fall of the SW_VG gate at the sample edge, 90 % to 10 % of the planned level
     planned = VBL + vdd - 0.1
@@ -336,7 +338,7 @@ def booster_deck(corner, sizes=SIZES):
         lines += [f"* supply copy on {supply}, ideal enable",
                   f"von_{supply} on_{supply} 0 pulse(0 {{vdd {sign} {SUPPLY_OFFSET}}} "
                   f"{START:.4e} {LOGIC_EDGE:.1e} {LOGIC_EDGE:.1e} {SAMPLE_EDGE - LOGIC_EDGE:.4e} {PERIOD:.4e})",
-                  f"x{supply} on_{supply} gate_{supply} vbl {supply} 0 switch_booster",
+                  f"x{supply} on_{supply} {supply} gate_{supply} vbl {supply} 0 switch_booster",
                   f"croute_{supply} gate_{supply} 0 {route:.4e}"]
         for index in range(1, sizes["gates_per_booster"] + 1):
             lines.append(f"xswitch_{supply}_{index} vbl gate_{supply} vbl 0 {NFET} "
@@ -365,6 +367,17 @@ def read_booster(output, corner, sizes=SIZES):
             found[f"stress_at_{group}_{state}"] = f"{device} {first}-{second}"
             above = corner["vdd"] + STRESS_TOLERANCE
             found[f"boosted_stress_v_{group}_{state}"] = worst_stress(devices, voltages, above)[0]
+
+    # read the hold copy, where the switch terminals sit at 0 V
+    found["hold_v"] = spice.figure(output, f"level_{HOLD}")
+    found["hold_vbl_ua"] = -spice.figure(output, f"current_{HOLD}") * 1e6
+    devices = cell_devices(text, "switch_booster")
+    devices += [(f"xswitch_{HOLD}", ["GATE", "VSS"])]
+    found["hold_stress_v"] = 0.0
+    for state in ("on", "off"):
+        voltages = {node: 0.0 if net == "0" else spice.figure(output, f"node_{HOLD}_{state}_{node}")
+                    for node, net in booster_nets(text, "switch_booster", HOLD, "0").items()}
+        found["hold_stress_v"] = max(found["hold_stress_v"], worst_stress(devices, voltages)[0])
 
     # take the settling time from the 50 % point of the enable edge
     start = conversion_start(MEASURED) + LOGIC_EDGE / 2
@@ -520,6 +533,9 @@ def corner_study(corner, folder, sizes=SIZES):
         "boost_v_dummy": found["boost_v_dummy"],
         "boost_margin_v": VBL + corner["vdd"] - found["boost_v_virtual_ground"],
         "boost_per_vdd": found["boost_per_vdd"],
+        "hold_v": found["hold_v"],
+        "hold_vbl_ua": found["hold_vbl_ua"],
+        "hold_stress_v": found["hold_stress_v"],
         "boost_charge_fc": found["boost_charge_fc_virtual_ground"],
         "boost_charge_reset_fc": found["boost_charge_fc_reset"],
         "boost_charge_dummy_fc": found["boost_charge_fc_dummy"],
@@ -596,6 +612,9 @@ def table(results):
         ("VBL charge per turn-on, dummy (fC)", "boost_charge_dummy_fc", "{:.1f}"),
         ("largest booster device voltage (V)", "stress_v", "{:.3f}"),
         ("largest across a node above VDD (V)", "boosted_stress_v", "{:.3f}"),
+        ("SW_VG gate before READY (V)", "hold_v", "{:.3f}"),
+        ("VBL current before READY (uA)", "hold_vbl_ua", "{:.1f}"),
+        ("largest device voltage before READY (V)", "hold_stress_v", "{:.3f}"),
         ("bitline step at edge, no dummy (mV)", "kickback_edge_no_dummy_mv", "{:.2f}"),
         ("bitline step at pulse end, no dummy (mV)", "kickback_pulse_end_no_dummy_mv", "{:.2f}"),
         ("bitline step at edge (mV)", "kickback_edge_mv", "{:.2f}"),
@@ -615,7 +634,8 @@ def table(results):
     # judge the plan's switch bounds and the stress
     checks = [("R_on and R_on x Cf within bounds", lambda figures: resistance_passes(figures["r_on_reset_ohm"])
                and resistance_passes(figures["r_on_vg_ohm"])),
-              ("booster devices within VDD", lambda figures: stress_passes(figures["stress_v"], figures["vdd"]))]
+              ("booster devices within VDD", lambda figures: stress_passes(figures["stress_v"], figures["vdd"])),
+              ("within VDD before READY", lambda figures: stress_passes(figures["hold_stress_v"], figures["vdd"]))]
     for label, passes in checks:
         lines.append(f"{label:{width}}" + "".join(f"{'yes' if passes(results[name]) else 'NO':>9}" for name in names))
     return "\n".join(lines)

@@ -7,9 +7,10 @@ layout library. It worked concrete cases through the plan at the worst corner,
 by reading and hand calculation, and kept only faults that it could show with
 a failing case.
 
-The op-amp's schematic, its three benches (openloop, loop and noise) and the
-sizing study of the read-out exist. The block's layouts, its other benches and
-its faults do not exist yet. Where the last column of a table names a bench or
+The block's schematic, the op-amp's three benches (openloop, loop and noise),
+the transfer bench, the two compensation faults and the sizing study of the
+read-out exist. The block's layouts, its other benches and the layout fault do
+not exist yet. Where the last column of a table names a bench or
 a fault of the Verification section of the plan, the column says whether it
 is written. The figures of the sizing study are in doc/sizing.rst, which
 ``make sizing`` writes.
@@ -38,7 +39,10 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - RWL swings rail to rail on an access device. A third device, with its
        gate on the static, decoupled VCELL line from the replica, sets the
        cell current.
-     - Transfer and pattern benches at every corner, not written yet.
+     - The transfer bench at every corner on the block's schematic, where
+       the cell step is 22.4 to 29.6 mV (item cell_step/schematic of
+       ``signoff run signoff/cim_column.toml``). The pattern bench is not
+       written yet.
    * - 2
      - At tt with code 16 every 200 ns, sixteen rows draw 6 to 26 fC each
        from the replica node, which sources only 1 uA. The node sags and
@@ -47,8 +51,8 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - The static VCELL gate of finding 1 draws no wordline charge. The
        current-source device sits at VSS and couples into VCELL only through
        its drain overlap, budgeted at 0.5 mV at code 16.
-     - VCELL disturbance printed by the transfer bench at code 16, and the
-       back-to-back code sweep, not written yet.
+     - The transfer bench's vcell_step_mv at code 16 (6.3 to 9.1 mV over the
+       corners) and its back-to-back code sweeps on the block's schematic.
    * - 3
      - At fs, -40 C, 1.62 V the reset switch has 0.72 V of gate drive against
        a threshold of 0.96 V, so Cf cannot reset in 40 ns. After code 16 it
@@ -61,9 +65,10 @@ the review of the fixes that it led to. The fixes are part of the plan now.
        at 0.3 V of *Efficient Track-and-Hold Techniques for High Speed
        Time-interleaved ADCs* (section 3.4.1, T/H Buffer) is not open at
        1.62 V.
-     - Transfer bench with the codes back to back in one transient (16 before
-       0) at every corner, and the switch resistance in the sizing study,
-       not written yet.
+     - The transfer bench, which runs the codes back to back in one transient
+       (16 before 0) at every corner on the block's schematic with its
+       boosted switches, and the switch resistance in the sizing study
+       (doc/sizing.rst).
    * - 4
      - At every corner, with every node at 0 V, RST high and the supply
        ramped up, the input pair is off and stage 2 holds OUTP and OUTN near
@@ -91,9 +96,10 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - The sizing study predicts and simulates the loop and the settling
        with a quarter of Cc at all five corners (doc/sizing.rst, Compensation
        cut to a quarter). The common-mode loop falls to about 0 degrees and
-       rings, but the held difference settles, so the settling fault is
-       expected to go uncaught. The comp_cap_quarter_settling fault is not
-       written yet.
+       rings, but the held difference still settles. Because settle_ns also
+       judges OUTP and OUTN (finding 25), the comp_cap_quarter_settling fault
+       of signoff/cim_column.toml is caught at all five corners, with 76.5 to
+       77.9 ns.
    * - 6
      - On 2 cores, about 100 model loads cost 17 CPU-minutes, and 800 to
        2,000 conversions on a 300-device extracted netlist at 5 CPU-seconds
@@ -104,7 +110,10 @@ the review of the fixes that it led to. The fixes are part of the plan now.
        block and the budget is set from it. The code sweep runs as one
        transient per run, the pattern test reads 64 cells per corner, the
        trnoise length is fixed, and CI must stay under 55 minutes.
-     - CI run time printed on every landing, not written yet.
+     - ``.ci/run`` prints the CI wall time on every landing, and
+       ``python -m cim.crosscheck --cpu`` measures one transfer run of the
+       schematic (README, Accuracy and CPU time). The extracted block is not
+       built yet.
    * - 7
      - At sf, -40 C, 1.62 V a PMOS stage 2 puts the stage-1 output at 0.29 V
        and leaves the input pair 0.11 V of drain-source voltage, about its
@@ -164,8 +173,8 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - serious
      - At least 3.5 pF of MOS capacitance on VCELL, which holds the bow near
        0.15 step and takes about 1,000 um2.
-     - Transfer bench (INL and the VCELL step at code 16) at every corner,
-       not written yet.
+     - The transfer bench's inl_steps and vcell_step_mv at every corner on
+       the block's schematic (0.086 to 0.106 step, and 6.3 to 9.1 mV).
    * - 12
      - At fs, -40 C, 1.62 V a replica with the two switches above its
        current-source device has their sources near VCELL (about 0.77 V),
@@ -175,8 +184,8 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - The replica is the current-source device alone. The cell_step row
        (18 to 32 mV at every corner) holds the gain, and the transfer bench
        prints the measured step.
-     - The cell_step row and the pattern bench at fs, -40 C, not written
-       yet.
+     - Item cell_step/schematic of the transfer bench at every corner (23.5 mV
+       at fs). The pattern bench is not written yet.
    * - 13
      - At ff, -40 C, 1.98 V, at start-up with every node at 0 V and RST high,
        a booster referenced to VBL drives the switch gates to VBL + VDD while
@@ -187,7 +196,11 @@ the review of the fixes that it led to. The fixes are part of the plan now.
        sees the summing-node common mode near VBL. The startup bench prints
        the largest gate-source and gate-drain voltage of every switch, and
        the project's own check holds it to the corner's VDD.
-     - Startup bench and that voltage check, not written yet.
+     - The boosters' hold in spice/templates/booster.spice, driven by the
+       op-amp's READY output. The switch study runs a booster with READY low
+       and its switches at 0 V and holds its devices to the corner's VDD
+       (doc/sizing.rst, Switches and boosters). The startup bench and its
+       voltage check are not written yet.
 
 Third round
 -----------
@@ -215,9 +228,11 @@ holds. Their fixes are part of the plan.
      - The dummy gates are boosted only for a pulse of about 20 ns after each
        sample edge and sit at 0 V otherwise. Plain VDD alone would leave them
        without a channel at fs, -40 C, 1.62 V, for the reason of finding 3.
-     - Startup bench with its gate-voltage check, with SMP low and after a
-       long hold, not written yet. The switch study (cim/switches.py) holds
-       the booster devices to the corner's VDD in their steady states only.
+     - The dummies' pulse is made from SMP inside the block
+       (spice/templates/sample_pulse.spice). The startup bench with its
+       gate-voltage check, with SMP low and after a long hold, is not written
+       yet. The switch study (cim/switches.py) holds the booster devices to
+       the corner's VDD in their steady states only.
    * - 15
      - At tt, after code 16, OUTP must fall 0.4 V within a 40 ns Reset. With
        Cc = 3 pF, 30 uA of stage-1 current needs 40 ns of slewing alone, and
@@ -229,8 +244,8 @@ holds. Their fixes are part of the plan.
      - The sizing study's conversion transient, code 16 then code 0, at every
        corner (doc/sizing.rst), and ``test_reset_time`` and
        ``test_reset_fall_rate`` of tests/test_sizing.py, which compare the
-       hand analysis with that transient at tt. The transfer bench is not
-       written yet.
+       hand analysis with that transient at tt. The transfer bench runs code
+       16 before code 0 at every corner on the block's schematic.
    * - 16
      - At tt with a 1/2 current source at 4.9 % sigma, the weakest 8 of 16
        cells fall short together by about 0.31 step in an average sample and
@@ -242,7 +257,9 @@ holds. Their fixes are part of the plan.
        sized together for that figure.
      - ``worst_set_inl`` of cim/inl.py with its cases in tests/test_inl.py,
        and the VCELL study's 20 mismatch samples at tt (doc/sizing.rst, Read
-       stack and VCELL). The transfer bench is not written yet.
+       stack and VCELL). The transfer bench reports inl_steps through
+       ``worst_set_inl`` at every corner and in 20 mismatch samples at tt on
+       the block's schematic, 0.310 step in the worst sample.
 
 Review of the third-round fixes
 -------------------------------
@@ -303,8 +320,11 @@ fault and the seven minor ones below, each fixed in the plan.
      - minor
      - A code-16 kick must decay to 0.02 step within one conversion.
      - The VCELL study, which reads codes 16 and 8 after a code-16 run and
-       after idle conversions at every corner. The transfer bench is not
-       written yet.
+       after idle conversions at every corner, and the transfer bench's
+       vcell_memory_steps on the block's schematic, 0.005 to 0.037 step. At
+       ff that figure comes from a spread of about 1 mV between identical
+       code-16 conversions and misses the plan's 0.02 step (README, What the
+       block's schematic leaves open).
    * - 22
      - With the capm spacing, the bottom-plate spacing and a dummy ring, the
        MIM array is about 11,300 to 12,700 um2 and the VCELL capacitor about
@@ -319,8 +339,68 @@ fault and the seven minor ones below, each fixed in the plan.
      - minor
      - The benches run at reltol = 1e-4.
      - The [spice] options of signoff/cim_column.toml and every run of
-       cim/spice.py use reltol = 1e-4. The test that compares one code at two
-       tolerances belongs to the transfer bench and is not written yet.
+       cim/spice.py use reltol = 1e-4. ``python -m cim.crosscheck
+       --accuracy`` compares the transfer bench's first nine codes at
+       reltol = 1e-4 and 1e-5 (README, Accuracy and CPU time). No test in CI
+       compares the two tolerances.
+
+Findings from the joined design
+-------------------------------
+
+The sizing study's op-amp, switch and VCELL designs were joined into one
+schematic of the block and run at the five corners, and the conversion with a
+quarter of Cc was run as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 37 8 29 19
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - With both Cc cut to a quarter, a code-16 conversion's difference
+       settles within 1 ns of the sample edge, but the common-mode loop rings
+       through the hold phase (15 mV peak to peak at tt, 32 mV at ss and
+       128 mV at ff). A settling figure on the difference alone lets the
+       compensation fault pass.
+     - serious
+     - settle_ns measures the difference and each of OUTP and OUTN, because
+       the converter that follows samples both pins.
+     - ``python3 -m cim.transfer`` with its ringing common-mode case in
+       tests/test_transfer.py, and the comp_cap_quarter_settling fault,
+       caught at all five corners (76.5 to 77.9 ns).
+   * - 26
+     - The op-amp's diode and the VCELL generator's reference diodes share
+       the one 5 uA IBIAS input. The op-amp gets 3.77 uA and the generator
+       1.23 uA, I_cell falls to about 0.25 uA and the cell step to about
+       6 mV.
+     - serious
+     - IBIAS enters one diode, and the op-amp and the VCELL generator each
+       get a copy pushed in from a PMOS mirror (spice/templates/bias.spice).
+     - The transfer bench on the block's schematic at every corner: cell step
+       22.4 to 29.6 mV and 271.9 uA of supply at tt.
+   * - 27
+     - One conversion of the joined schematic took 8.9 CPU-seconds at a
+       0.05 ns step, about 5 CPU-hours for the plan's conversions.
+     - serious
+     - The block's transients use a 0.5 ns maximum step, the history cases
+       run at the corners only, and the CPU time is measured.
+     - ``python -m cim.crosscheck --cpu``: 2.0 CPU-seconds a conversion in a
+       corner run and 2.6 in a mismatch sample at tt. The extracted block is
+       not built yet.
+   * - 28
+     - At fs, -40 C, after a 1 us supply ramp with RST and SMP high, the
+       boosters still hold plain VDD, the reset switch is off, RBL sags and
+       the first code 16 reads 3.3 steps low.
+     - minor
+     - None in the design. The boost capacitors charge at the first Gap and
+       the first sample edge, and ready_us waits for a correct code-16
+       conversion.
+     - The startup bench, not written yet. The transfer bench starts with
+       two warm-up conversions that are not judged.
 
 Finding from a probe of the op-amp
 ----------------------------------
@@ -350,7 +430,8 @@ Finding from a probe of the op-amp
        reports the least cascode current, the lowest output and the
        detector's output during the reset after code 16 (doc/sizing.rst),
        and ``test_cascode_kept_on`` of tests/test_sizing.py. The transfer
-       bench is not written yet.
+       bench runs code 16 before code 0 at every corner on the block's
+       schematic.
 
 Parts found sound
 -----------------

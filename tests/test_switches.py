@@ -187,7 +187,7 @@ def test_booster_uses_only_the_allowed_devices():
                   for word in line.split() if word.startswith("sky130_fd_pr__")}
         print(f"{cell}: {sorted(models)}, {len(switches.cell_devices(text, cell))} devices", flush=True)
         assert models == {switches.NFET, switches.PFET, switches.MIM}, f"{cell} uses {models}"
-        assert len(switches.cell_devices(text, cell)) == 12
+        assert len(switches.cell_devices(text, cell)) == 17
 
 
 def drop_line(name):

@@ -1,7 +1,7 @@
 * Fully differential two-stage op-amp
 * OUTP rises when XP falls below XN, so each output's feedback capacitor returns to the input of the same name.
 
-.subckt opamp XP XN OUTP OUTN VBL IBIAS VDD VSS
+.subckt opamp XP XN OUTP OUTN VBL IBIAS READY VDD VSS
 
 * bias from IBIAS
 XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W={bias_w} L={bias_l} nf=1 m=1
@@ -58,5 +58,9 @@ XMD2 DET XP DM VSS sky130_fd_pr__nfet_01v8 W={detector_sense_w} L={detector_sens
 XMD3 DM XN VSS VSS sky130_fd_pr__nfet_01v8 W={detector_sense_w} L={detector_sense_l} nf=1 m=1
 XMD4 YP DET VSS VSS sky130_fd_pr__nfet_01v8 W={detector_pull_down_w} L={detector_pull_down_l} nf=1 m=1
 XMD5 YN DET VSS VSS sky130_fd_pr__nfet_01v8 W={detector_pull_down_w} L={detector_pull_down_l} nf=1 m=1
+
+* ready flag for the boosters, high once the detector has let go
+XMR1 READY DET VSS VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l} nf=1 m=1
+XMR2 READY DET VDD VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l} nf=1 m=1
 
 .ends

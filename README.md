@@ -21,7 +21,8 @@ make test
 
 `make` creates `.venv`, installs the Python packages into it, builds every layout
 and netlist of the library into `build/gds` and `build/spice`, and checks that the
-committed op-amp schematic holds the sizes that `cim/sizing.py` derives. `make test`
+committed schematics in `spice/` hold the sizes that the sizing code derives and that
+`benches/transfer.sp` follows its schedule. `make test`
 runs the pytest suite, the matching checks and the sizing study, runs `signoff run`
 on every configuration in `signoff/`, and prints the open items of `signoff/pending`.
 CI runs `.ci/run`, which calls both.
@@ -237,9 +238,10 @@ The read-out's op-amp is a fully differential two-stage amplifier in
 output drives an NMOS common-source stage, and the compensation capacitor runs from
 each output to the source of the stage-1 PMOS cascode on its own side. Part of each
 stage-1 load follows the common-mode feedback, which compares XP and XN with VBL.
-A start-up detector pulls the stage-1 outputs down while both summing nodes sit low.
-The schematic holds nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices only, and has no
-layout yet.
+A start-up detector pulls the stage-1 outputs down while both summing nodes sit low,
+and its inverted output READY tells the read-out's boosters that the summing nodes
+have come up. The schematic holds nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices
+only, and has no layout yet.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -247,6 +249,7 @@ layout yet.
 | OUTP, OUTN | output | Differential output |
 | VBL | input | Common-mode level of the summing nodes, 0.9 V |
 | IBIAS | input | 5 uA into the pin |
+| READY | output | High once the start-up detector has let go |
 | VDD, VSS | supply | 1.8 V and ground |
 
 ### Sizing
@@ -310,18 +313,189 @@ that wrote `doc/sizing.rst`, one run of each bench at tt took 0.7 s (openloop), 
 - Three nfets in each booster need an isolated p-well (deep n-well), because their
   bodies sit at VBL or on the boost capacitor's bottom plate. gunlay has no deep
   n-well yet, and the deep n-well diodes are not simulated.
-- The boosters have no mode that holds the gates at plain VDD until the start-up
-  detector releases them (design review, finding 13). The op-amp's detector has no
-  output port for it yet.
 - The bitline step at the sample edge with the 0.67/0.15 dummy is between -5.5 and
   +4.6 mV over the corners in the switch study, against the kickback stretch row's
   2 mV.
-- With Cc cut to a quarter, the common-mode loop has about 0 degrees of margin but
-  the held difference still settles, so the comp_cap_quarter_settling fault is
-  expected to go uncaught, as the design review's finding 5 says.
 - The hand analysis reads the differential margin low and the common-mode margin
   high. Its least margin lands within 2 degrees of the loop bench at tt, which is
   the only corner where a test compares them.
+
+## The column and its read-out
+
+The block is one weight column of 16 cells with its virtual-ground read-out, written
+as SPICE subcircuits in `spice/`. Each is filled in from a template in
+`spice/templates/` by `python -m cim.schematics`, which takes the sizes from the
+sizing code (`cim/sizing.py`, `cim/switches.py`, `cim/vcell.py` and `cim/bitcell.py`),
+the way `cim/sizing.py` writes the op-amp. Every subcircuit holds nfet_01v8,
+pfet_01v8 and cap_mim_m3_1 devices only. No layout is drawn yet.
+
+A conversion takes 200 ns. While RST is high, Cf is shorted and the op-amp holds both
+summing nodes, and so RBL and RBL_D, at VBL. From 70 to 120 ns the selected rows
+sink their cell current from RBL, and OUTP ramps up by one cell step for each active
+cell. SMP falls at 122 ns, which opens the virtual-ground switches, and the output
+holds until the next Reset.
+
+| Cell | Content |
+|---|---|
+| `cim_column` | The read-out, the column and the VCELL generator |
+| `readout` | The op-amp, Cf (10 units, 2.07 pF) and Cs (6 units) on each side, the reset switches, SW_VG+ and SW_VG- with their dummies on the bitline side, three boosters, the dummies' pulse, the bias and 16 wordline drivers |
+| `column` | 16 bitcells on RBL and 16 read stacks on RBL_D, held off with their data and access gates at VSS |
+| `bitcell` | A 6T latch of 0.42/0.15 devices written through WWL, WBL and WBLB, and its read stack. Q high stores 1 |
+| `stack` | Data device (gate Q) next to RBL, access device (gate RWL), current-source device (gate VCELL) at VSS |
+| `vcell` | 15 copies of the current-source device fed 1 uA each, and ten 10/4 nfet gates on VCELL |
+| `bias` | The one diode on IBIAS, and PMOS copies that push 5 uA into the op-amp and into the VCELL generator |
+| `switch_booster`, `dummy_booster` | Gate boosters for the reset and SW_VG gates, and for the dummies |
+| `sample_pulse` | A pulse of about 20 ns after SMP falls, from a bias copy discharging a MIM capacitor |
+| `wordline_driver` | Two inverters at VDD from an RWL pin to its row |
+
+Until the op-amp's READY output rises, each booster takes its top plates to VSS in
+place of VBL, so a switch gate comes up to about VDD and not to VBL + VDD. The
+dummies' booster is on only for the pulse after the sample edge.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.62 V to 1.98 V at the corners) and ground |
+| IBIAS | input | 5 uA into the pin |
+| VBL | input | Bitline level, 0.9 V, from a low-impedance reference |
+| RST, SMP | input | Reset and sample clocks, 1.8 V logic |
+| RWL[0] to RWL[15] | input | Read wordlines (activations) |
+| WWL[0] to WWL[15] | input | Write wordlines |
+| WBL, WBLB | input | Write bitlines |
+| OUTP, OUTN | output | Held differential output. The code is (OUTP - OUTN) / step |
+
+### Bitcell
+
+Every device of the latch is 0.42/0.15, the logic rules' least size. The latch is
+written only through its access devices and read only through the data device's gate,
+so it needs no ratio for read stability. `python -m cim.bitcell` writes both values
+with a 15 ns WWL pulse while a second cell on the same write bitlines holds the
+opposite value, and finds the hold and write margins from DC sweeps.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Write 1 (ns) | 0.148 | 0.202 | 0.102 | 0.133 | 0.208 |
+| Write 0 (ns) | 0.113 | 0.163 | 0.077 | 0.077 | 0.172 |
+| Hold noise margin (mV) | 724 | 661 | 751 | 582 | 692 |
+| Write margin, VDD less the WWL level that just writes (mV) | 682 | 512 | 853 | 747 | 436 |
+
+The disturbed cell moves by at most 40 uV. The bench drives the write bitlines from
+ideal sources and has no wiring, so these times are lower bounds until extraction.
+
+### Transfer bench
+
+`benches/transfer.sp` runs one transient of back-to-back conversions from the
+schedule in `cim/schedule.py`, and `python -m cim.stimulus` writes it. After two
+warm-up conversions it runs sweep A (every weight 1 and rows 0 to k-1 selected, code
+16 before code 0) and each cell alone. At the corners it adds sweep B (every row
+selected and weights 1 in rows 0 to k-1) and codes 16 and 8 after eight code-16
+conversions and after eight idle ones, 79 conversions in all. A mismatch sample stops
+after the single cells, at 35 conversions. Weights are written inside Reset, ones
+from 10 to 25 ns and zeros from 35 to 50 ns, so no write overlaps a read. The
+maximum time step is 0.5 ns.
+
+signoff runs `python3 -m cim.transfer` after each run. It reads the outputs, VCELL
+and the supply current and prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| step_mv | Code 16 minus code 0 of sweep A, over 16 |
+| inl_steps | Worst set of cells for each count, bow included, the worse of the two sweeps (`cim/inl.py`) |
+| settle_ns | Worst conversion, from the 50 % point of the SMP edge until the difference, OUTP and OUTN each stay within half a step of their values at 200 ns |
+| idd_ua | Largest average current into VDD over one conversion, with the 5 uA of IBIAS |
+| vcell_step_mv | Peak rise of VCELL during code 16 |
+| vcell_memory_steps | The larger shift of code 16 and of code 8 between the history cases, corners only |
+
+`tests/test_transfer.py` holds the script to synthetic waveforms, including a
+settling case just past half a step, a common mode that rings under a clean
+difference and garbled or missing files.
+
+### Sign-off of the block's schematic
+
+`signoff/cim_column.toml` lists every cell with `layout = ""`, so the rows are judged
+on the schematic until the block is laid out. These figures come from `signoff run
+signoff/cim_column.toml` on the commit that added the block's schematic.
+
+| Corner | INL (step) | Settling (ns) | Cell step (mV) | Supply (uA) | VCELL step (mV) | VCELL memory (step) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.086 | 4.9 | 25.5 | 271.9 | 7.6 | 0.010 |
+| ss, 1.62 V, 125 C | 0.100 | 9.6 | 22.4 | | 9.1 | 0.009 |
+| ff, 1.98 V, -40 C | 0.106 | 2.3 | 29.6 | | 6.5 | 0.037 |
+| sf, 1.62 V, -40 C | 0.095 | 4.6 | 23.7 | | 6.6 | 0.005 |
+| fs, 1.62 V, -40 C | 0.096 | 3.4 | 23.5 | | 6.3 | 0.009 |
+| Limit | at most 0.5 | at most 50 | 18 to 32 | at most 300 | | |
+
+Over the 20 mismatch samples at tt the worst-set INL runs from 0.154 to 0.310 step,
+the worst in sample 11, against 0.5. The supply row applies at tt only.
+
+Both compensation faults are caught on the schematic. With both Cc cut to a quarter,
+the loop bench reads -13.7 to 1.6 degrees, and settle_ns reads 76.5 to 77.9 ns at all
+five corners, because the common-mode loop rings through the hold phase while the
+difference settles.
+
+### Second calculations
+
+`python -m cim.crosscheck` runs the first four conversions of the transfer bench at
+tt and compares three figures with a second calculation. `tests/test_crosscheck.py`
+runs the same comparisons.
+
+| Figure | Block | Second calculation | Ratio | Bounds |
+|---|---|---|---|---|
+| Cell step | 25.52 mV | 24.26 mV, from the stacks' 1.0024 uA at the operating point over 50 ns on Cf's ten 206.6 fF units | 0.951 | 0.9 to 1.1 |
+| Settling of code 16 | 4.86 ns | 4.18 ns, from the sizing study's conversion of the op-amp with an ideal cell current and ideal gate drives | 0.860 | 0.67 to 1.5 |
+| Supply at code 16 | 264.2 uA | 270.0 uA, the designed branch currents plus the column's mean | 1.022 | 0.9 to 1.1 |
+
+The first-order estimate from the loop bench's slower hold-phase crossing (17.3 MHz,
+the common-mode loop) and OUTP's 34.4 mV lag at the sample edge gives 9.15 ns, 1.88
+times the block's figure. The common-mode loop gain falls by only about 15 dB per
+decade near its crossing, so one time constant does not describe it, and this
+estimate is printed but not held to a bound.
+
+### Accuracy and CPU time
+
+`python -m cim.crosscheck --cpu` measured one full transfer run at tt at 158.0 CPU
+seconds (79 conversions, 2.0 s each) and one mismatch sample at 91.0 s (35
+conversions, 2.6 s each). `python -m cim.crosscheck --accuracy` reruns the first nine
+conversions with a tighter tolerance and with a 0.05 ns step.
+
+| Corner | Run of nine conversions | CPU s | Largest shift of a held code |
+|---|---|---|---|
+| tt | reltol 1e-4, 0.5 ns step (the bench's own) | 20.5 | |
+| tt | reltol 1e-5 | 33.2 | +0.167 mV (+0.0066 step), code 16 |
+| tt | 0.05 ns step | 114.2 | +0.466 mV (+0.0183 step), code 16 |
+| ff | reltol 1e-4, 0.5 ns step (the bench's own) | 24.9 | |
+| ff | reltol 1e-5 | 32.1 | +0.193 mV (+0.0065 step), code 16 |
+| ff | 0.05 ns step | 92.4 | -0.287 mV (-0.0097 step), code 16 |
+
+Codes 1 to 5 move by at most 0.13 mV in these runs. The shifts grow with the code,
+so the endpoint fit of the INL removes most of them.
+
+One `signoff run signoff/cim_column.toml` on 8 cores took 335 s for the rows and 348 s
+for the two faults. It holds 395 conversions at the corners, 700 in the mismatch
+samples and 395 more in the settling fault, about 1,500 in all, or about 3,400 CPU
+seconds. The extracted block will cost more per conversion. If it costs k times the
+schematic, the block's sign-off takes about 11.4 k minutes, and CI also holds the
+library's sign-off, the tests and the sizing check, about 12 minutes today. Within
+CI's 60 minutes that leaves room for k up to about 3.5 before the pattern, startup
+and trnoise benches are added. When conversions must be cut, the history cases go
+first, which saves 27 of the 79 conversions at each corner. The single cells and the
+worst-set method stay.
+
+### What the block's schematic leaves open
+
+- No cell of the block has a layout, so every row stays pending until extraction.
+- At ff, identical code-16 conversions in one run read up to 0.95 mV apart (0.032
+  step), from the 0.5 ns step while the output still moves after the wordlines
+  fall, while VCELL differs by 0.05 mV between the two history cases. The VCELL memory
+  figure at ff (0.037 step) is set by that spread and misses the plan's budget of
+  0.02 step.
+- The mismatch samples draw one mismatch value for each device written with m, so the
+  bias copies and the VCELL replica move the cell step of a sample (20.6 mV in sample
+  11). The worst-set INL does not depend on that gain.
+- Before READY, each booster draws 10 to 40 uA from VBL through the two devices
+  that pass VBL to its reference, against the device that holds the reference at
+  VSS (doc/sizing.rst, Switches and boosters). The startup bench, which would show
+  the power-up, is not written yet.
+- The pattern, kickback, startup, PSRR, trnoise and offset benches are not written.
 
 ## Open items
 
