@@ -1,5 +1,6 @@
 """Drawing backends."""
 
+import math
 import os
 
 from .layers import layer_map
@@ -40,6 +41,17 @@ class GdsfactoryBackend:
     def label(self, cell, layer, text, x, y):
         cell.add_label(text, position=(x / NM_PER_UM, y / NM_PER_UM), layer=layer)
 
+    def place(self, cell, child, name, x, y, rotation, mirror):
+        # mirror about x, then rotate, then move, as a GDS reference does
+        reference = cell.add_ref(child, name=name)
+        reference.trans = self.gf.kdb.Trans(rotation // 90, mirror, x, y)
+
+    def port(self, cell, name, layer, x, y, width, orientation):
+        # gdsfactory takes only even port widths in database units
+        width -= width % 2
+        cell.add_port(name=name, center=(x / NM_PER_UM, y / NM_PER_UM), width=width / NM_PER_UM,
+                      orientation=orientation, layer=layer, port_type="electrical")
+
     def write(self, cell, path):
         cell.write_gds(path, with_metadata=False)
 
@@ -64,9 +76,17 @@ class GdstkBackend:
     def label(self, cell, layer, text, x, y):
         cell.add(self.gdstk.Label(text, (x / NM_PER_UM, y / NM_PER_UM), layer=layer[0], texttype=layer[1]))
 
+    def place(self, cell, child, name, x, y, rotation, mirror):
+        cell.add(self.gdstk.Reference(child, (x / NM_PER_UM, y / NM_PER_UM), rotation=math.radians(rotation),
+                                      x_reflection=mirror))
+
+    def port(self, cell, name, layer, x, y, width, orientation):
+        # GDS holds no ports, so gdstk keeps only the pin shapes and texts
+        return None
+
     def write(self, cell, path):
         library = self.gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell)
+        library.add(cell, *cell.dependencies(True))
         library.write_gds(path)
 
 

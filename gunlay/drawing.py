@@ -1,6 +1,7 @@
 """Cell drawing on a backend."""
 
 import re
+from dataclasses import dataclass
 
 from . import rules
 from .backend import get_backend
@@ -10,8 +11,24 @@ from .layers import LABEL_LAYERS, PIN_LAYERS, layer_map
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
+# port directions as orientations in degrees
+DIRECTIONS = {"east": 0, "north": 90, "west": 180, "south": 270}
+
+
 class LayoutError(ValueError):
     """Raised when a generator is given a parameter it cannot draw."""
+
+
+@dataclass(frozen=True)
+class Port:
+    """A named point where a wire may join a cell: centre in nm, layer, width in nm, facing direction."""
+
+    name: str
+    x: int
+    y: int
+    layer: str
+    width: int
+    direction: str
 
 
 def check_grid(name, box):
@@ -33,6 +50,8 @@ class Drawing:
         self.cell = self.backend.new_cell(name)
         self.shapes = {}
         self.ports = []
+        self.port_records = {}
+        self.instances = []
 
     def rect(self, layer, box):
         x0, y0, x1, y1 = box
@@ -44,14 +63,29 @@ class Drawing:
         self.shapes.setdefault(layer, []).append(box)
         return box
 
-    def pin(self, name, layer, box):
-        """Draw a pin shape on the pin purpose of a routing layer, and its text on the label purpose."""
+    def pin(self, name, layer, box, direction=None):
+        """Draw a pin shape on the pin purpose of a routing layer, and its text on the label purpose.
+
+        The pin is also kept as a port at the box's centre. A box wider than tall faces north and
+        a taller one east, unless a direction is given."""
         pin_layer = PIN_LAYERS[layer]
-        self.rect(pin_layer, box)
+        box = self.rect(pin_layer, box)
         x = (box[0] + box[2]) // 2
         y = (box[1] + box[3]) // 2
-        self.backend.label(self.cell, self.layers[LABEL_LAYERS[layer]], name, x - x % rules.GRID, y - y % rules.GRID)
+        x -= x % rules.GRID
+        y -= y % rules.GRID
+        self.backend.label(self.cell, self.layers[LABEL_LAYERS[layer]], name, x, y)
         self.ports.append(name)
+
+        # keep the first pin of a name as its port
+        wide = box[2] - box[0] >= box[3] - box[1]
+        direction = direction or ("north" if wide else "east")
+        if direction not in DIRECTIONS:
+            raise LayoutError(f"direction: {direction!r} is not one of {', '.join(DIRECTIONS)}")
+        if name not in self.port_records:
+            width = box[2] - box[0] if direction in ("north", "south") else box[3] - box[1]
+            self.port_records[name] = Port(name, x, y, layer, width, direction)
+            self.backend.port(self.cell, name, self.layers[layer], x, y, width, DIRECTIONS[direction])
 
     def marker(self, name, box):
         """Mark a matched group with a box and its name on the marker layer."""
@@ -61,8 +95,12 @@ class Drawing:
         self.backend.label(self.cell, self.layers["marker"], name, x - x % rules.GRID, y - y % rules.GRID)
 
     def extent(self, layers):
-        """Return the bounding box of the shapes on the layers given."""
+        """Return the bounding box of the shapes on the layers given, those of placed instances included."""
         boxes = [box for layer in layers for box in self.shapes.get(layer, [])]
+        for instance in self.instances:
+            inner = instance.cell.drawing.extent(layers)
+            if inner is not None:
+                boxes.append(instance.transform_box(inner))
         if not boxes:
             return None
         return (

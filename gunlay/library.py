@@ -2,6 +2,7 @@
 
 import sys
 
+from .buffer import buffer
 from .mim import common_centroid, mim_array
 from .mirror import mirror
 from .pair import pair
@@ -23,7 +24,7 @@ TRANSISTORS = [
         {"w": 2, "l": 4, "fingers": 1},
         {"w": 5, "l": 1, "fingers": 16, "gate_contacts": "both"},
         {"w": 50, "l": 20, "fingers": 1},
-        {"w": 28.1, "l": 1, "fingers": 40},
+        {"w": 28.04, "l": 1, "fingers": 40},
     )
     for device in DEVICES
 ]
@@ -55,15 +56,25 @@ MIRRORS = [
 ]
 
 # MIM arrays from two capacitors on 2 um units to the block's six on 10 um
-# units, with Cf, Cs and Cc of each side in one common-centroid map.
+# units, with Cf, Cs and Cc of each side in one common-centroid map. The last
+# two keep each capacitor's units in one column, whose short buses once broke
+# the met3 area rule.
 BLOCK_CAPACITORS = {"CFP": 10, "CFN": 10, "CSP": 6, "CSN": 6, "CCP": 2, "CCN": 2}
 MIM_ARRAYS = [
     {"w": 2, "l": 2, "assignment": common_centroid({"A": 2, "B": 2}, 2)},
     {"w": 5, "l": 5, "assignment": common_centroid({"CFP": 4, "CFN": 4, "CSP": 2, "CSN": 2, "CCP": 2, "CCN": 2}, 4)},
     {"w": 10, "l": 10, "assignment": common_centroid(BLOCK_CAPACITORS, 6)},
+    {"w": 16.145, "l": 11.49, "assignment": common_centroid({"CA": 6, "CB": 6, "CC": 6}, 3)},
+    {"w": 2.71, "l": 10.355, "assignment": (("CA",),) * 4},
 ]
 
-GENERATORS = [(transistor, TRANSISTORS), (pair, PAIRS), (mirror, MIRRORS), (mim_array, MIM_ARRAYS)]
+# Inverter chains composed of transistor cells, the block's wordline driver among them
+BUFFERS = [
+    {"stages": 1, "n_w": 1, "p_w": 2, "l": 0.5},
+    {"stages": 2, "n_w": 0.42, "p_w": 0.84, "l": 0.15},
+]
+
+GENERATORS = [(transistor, TRANSISTORS), (pair, PAIRS), (mirror, MIRRORS), (mim_array, MIM_ARRAYS), (buffer, BUFFERS)]
 MATCHED = (pair, mirror, mim_array)
 
 

@@ -41,6 +41,17 @@ COLUMN_GAP = max(CAPM_2B_PLATE_SPACE + 2 * CAPM_3_MET3_ENCLOSURE, CAPM_11_MET3_S
 ROW_GAP = max(CAPM_2B_PLATE_SPACE + CAPM_3_MET3_ENCLOSURE + PLATE_BELOW, CAPM_11_MET3_SPACE + PLATE_BELOW)
 
 
+def least_width(nets):
+    """Return the least unit width in nm that carries the trunks of a column with this many nets.
+
+    Every column holds the dummy ring's net as well as its capacitors', so one capacitor to a
+    column needs two trunks."""
+    top = 2 * CAPM_4_VIA3_ENCLOSURE + nets * 2 * TOP_TRUNK_HALF + (nets - 1) * MET4_2_SPACE
+    bottom = (2 * rules.MET3_4_VIA2_ENCLOSURE + nets * VIA2 + (nets - 1) * (BOTTOM_TRUNK_PITCH - VIA2)
+              - 2 * CAPM_3_MET3_ENCLOSURE)
+    return max(top, bottom, CAPM_1_WIDTH)
+
+
 def common_centroid(counts, columns):
     """Return a unit map with each capacitor placed in point-symmetric pairs.
 
@@ -148,9 +159,11 @@ def mim_array(w, l, assignment, name=None, backend=None):
         plate_left = left - CAPM_3_MET3_ENCLOSURE
         bottoms = {bottom_of[n]: plate_left + rules.MET3_4_VIA2_ENCLOSURE + VIA2 // 2 + k * BOTTOM_TRUNK_PITCH for k, n in enumerate(names)}
         if max(tops.values()) + TOP_TRUNK_HALF > left + width - CAPM_4_VIA3_ENCLOSURE:
-            raise LayoutError(f"w: {width / 1000} um leaves no room for {len(names)} top-plate trunks in column {index}")
+            raise LayoutError(f"w: {width / 1000:g} um leaves no room for {len(names)} top-plate trunks in column "
+                              f"{index}, which need units at least {least_width(len(names)) / 1000:g} um wide")
         if max(bottoms.values()) + VIA2 // 2 > plate_left + width + 2 * CAPM_3_MET3_ENCLOSURE - rules.MET3_4_VIA2_ENCLOSURE:
-            raise LayoutError(f"w: {width / 1000} um leaves no room for {len(names)} bottom-plate trunks in column {index}")
+            raise LayoutError(f"w: {width / 1000:g} um leaves no room for {len(names)} bottom-plate trunks in column "
+                              f"{index}, which need units at least {least_width(len(names)) / 1000:g} um wide")
         columns.append((tops, bottoms))
 
     # draw each unit with its plate, lip and contacts
@@ -227,10 +240,14 @@ def mim_array(w, l, assignment, name=None, backend=None):
         spans[(side, DUMMY)] = (min(start, strap + BUS_END), stop)
     drawing.rect("met3", (strap, bottom_level[DUMMY] - BUS_HALF, strap + rules.MET3_1_WIDTH, top_level[DUMMY] + BUS_HALF))
 
-    # draw the buses and label them
+    # Draw the buses and label them. A net whose units all sit in one column has a bus as short
+    # as its via landing, so widen such a bus about its middle to the met3 area rule.
+    least = rules.snap(rules.MET3_6_AREA / (2 * BUS_HALF) + rules.GRID)
     for (side, net), (start, stop) in spans.items():
         level = top_level[net] if side == "top" else bottom_level[net]
-        box = (start - BUS_END, level - BUS_HALF, stop + BUS_END, level + BUS_HALF)
+        extra = max(0, least - (stop - start + 2 * BUS_END))
+        extra += extra % (2 * rules.GRID)
+        box = (start - BUS_END - extra // 2, level - BUS_HALF, stop + BUS_END + extra // 2, level + BUS_HALF)
         drawing.rect("met3", box)
         if side == "top" or net != DUMMY:
             drawing.pin(net, "met3", box)

@@ -23,7 +23,8 @@ POLY_CONTACT_GAP = rules.snap(max(
     rules.LICON_14_POLY_CONTACT_TO_DIFF,
     PAD_HEIGHT // 2 - CONTACT // 2 + rules.MET1_2_SPACE,
 ))
-BUS_HEIGHT = 230
+# Make the buses tall enough to hold a via with its met1 enclosure (via.4a), so that a route can land on one.
+BUS_HEIGHT = 260
 
 # largest sizes that the generators accept, in nm and fingers
 MAX_WIDTH = 50000
@@ -186,9 +187,9 @@ def transistor(device, w, l, fingers=1, gate_contacts="bottom", name=None, backe
         drawing.rect("met1", (x - METAL_HALF_WIDTH, contact_low - metal_over, x + METAL_HALF_WIDTH, drain_bottom))
     source_bus = (sources[0] - METAL_HALF_WIDTH, source_top - BUS_HEIGHT, sources[-1] + METAL_HALF_WIDTH, source_top)
     drain_bus = (drains[0] - METAL_HALF_WIDTH, drain_bottom, drains[-1] + METAL_HALF_WIDTH, drain_bottom + BUS_HEIGHT)
-    for pin, bus in (("S", source_bus), ("D", drain_bus)):
+    for pin, bus, direction in (("S", source_bus, "south"), ("D", drain_bus, "north")):
         drawing.rect("met1", bus)
-        drawing.pin(pin, "met1", bus)
+        drawing.pin(pin, "met1", bus, direction)
 
     # ring the device clear of each of its layers
     ring_inner = clear_box(drawing)

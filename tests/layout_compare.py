@@ -44,3 +44,13 @@ def labels(path):
             text = shape.text
             found.append((text.string, info.layer, info.datatype, text.x, text.y))
     return sorted(found)
+
+
+def hierarchy(path):
+    """Return the sorted cell tree of a GDS file as (parent, child, transformation) for every instance."""
+    layout, top = read(path)
+    found = []
+    for cell in layout.each_cell():
+        for instance in cell.each_inst():
+            found.append((cell.name, layout.cell(instance.cell_index).name, str(instance.trans)))
+    return sorted(found)

@@ -151,8 +151,8 @@ def test_pair_refuses_a_bad_name():
 
 # widest w at each finger count and l that the ring's taps still cover
 REACH = [
-    ("nfet_01v8", 28.105, 1, 40),
-    ("pfet_01v8", 28.105, 1, 40),
+    ("nfet_01v8", 28.045, 1, 40),
+    ("pfet_01v8", 28.045, 1, 40),
     ("nfet_01v8", 50, 14, 2),
 ]
 

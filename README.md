@@ -101,6 +101,46 @@ sit 1.48 um apart in a row and 1.81 um apart in a column, so that every capm kee
 1.34 um from met3 that is not its own plate. `common_centroid(counts, columns)` places
 each capacitor's units in point-symmetric pairs around the middle of the map.
 
+Every column carries the dummy ring's net as well as its capacitors', so a unit must
+be wide enough for one met4 trunk per net of its column. One capacitor to a column
+needs units of at least 1.24 um, two need 1.87 um and three 2.5 um. A narrower unit
+raises `LayoutError` on `w` with the width that its column needs. A bus whose net
+sits in one column is widened to the met3 area rule.
+
+### Composition
+
+A composed cell places other cells as instances and joins their ports with wires.
+`Composition(name, ports)` starts one, `place(cell, name, nets, x, y, rotation,
+mirror)` places a cell and ties each of its ports to a net, `route(start, end, layer,
+net)` draws a straight or L-shaped wire between two ports, and `expose(name, port)`
+draws one of the composed cell's own pins. A placed cell is mirrored about x, then
+turned by 0, 90, 180 or 270 degrees, then moved, as a GDS reference is. Its ports
+turn with it.
+
+Every pin of a cell is also a port with a position, a layer, a width and a facing
+direction, and with gdsfactory each is a gdsfactory port, so you can place and route
+a gunlay cell in gdsfactory. A route climbs from each port's layer to its own layer
+through a stack of cuts on landings that meet the enclosure and area rules. It is
+drawn at the layer's least width unless you give more, and it refuses to come closer
+than the space rule to another net's wire of the same composition. The composed
+netlist holds each subcell's netlist once and one instance line for each placed cell.
+An unknown port, a route on a layer that no cut stack reaches, an instance name used
+twice, a missing net or a bad rotation raises `LayoutError` naming the parameter.
+
+`buffer(stages, n_w, p_w, l)` is a chain of inverters composed this way. Each pfet
+sits above its nfet, turned half a turn, and both keep their own guard rings.
+
+```python
+from gunlay import transistor
+from gunlay.compose import Composition
+
+nfet = transistor("nfet_01v8", 1, 0.5)
+cell = Composition("two_devices", ["D", "G", "VSS"])
+left = cell.place(nfet, "M1", {"D": "D", "G": "G", "S": "VSS", "B": "VSS"})
+right = cell.place(nfet, "M2", {"D": "D", "G": "G", "S": "VSS", "B": "VSS"}, x=8000, mirror=True)
+cell.route(left.port("D"), right.port("D"), "met2", "D")
+```
+
 `tests/test_mim_capacitance.py` extracts the block's array (10 um units) with
 `signoff extract`, drives each top plate in ngspice at tt and 1 MHz, and compares the
 capacitance to the bottom plate with the kit model's area and perimeter terms. The
@@ -128,11 +168,12 @@ a length. A cell name must be a letter followed by letters, digits and underscor
 | `l` | 20 um |
 | `fingers` | 100 |
 
-Every point of a transistor's diffusion must also lie within the latch-up reach of
-its ring's tap contacts (LU.2 for an nfet, LU.3 for a pfet). Magic's deck grows the
-contacts by 14.915 um for that check, and the generator measures the same reach on
-the cell it draws, so a cell too large in both directions raises `LayoutError` on
-`w`. The widest finger that 40 fingers of l = 1 um allow is 28.105 um, and the
+Every point of the diffusion of a transistor, a pair or a mirror must also lie within
+the latch-up reach of its ring's tap contacts (LU.2 for an nfet, LU.3 for a pfet).
+Magic's deck grows the contacts by 14.915 um for that check, and each generator
+measures the same reach on the cell it draws, so a cell too large in both directions
+raises `LayoutError` on `w`. A pair or mirror row grows with its units, so its reach
+runs out at fewer fingers than a transistor's. The widest finger that 40 fingers of l = 1 um allow is 28.045 um, and the
 longest l that two fingers of w = 50 um allow is 14 um on the 1 um steps tried.
 
 ```python
@@ -216,16 +257,17 @@ fail.
 
 The first release of the plan is gunlay with its five primitives and four matching
 checks. `signoff run signoff/gunlay.toml --release` ends in `SIGNOFF PASS gunlay` on
-the commit that shrank the guard ring and bounded the transistor's sizes. All 35 cells
-of `gunlay/library.py` pass DRC on both decks, LVS and extraction, the mirror row is
-met at all five corners, and both faults are caught.
+the commit that added composed cells. All 39 cells of `gunlay/library.py` pass DRC on
+both decks, LVS and extraction, the mirror row is met at all five corners, and both
+faults are caught.
 
 | Primitive | Cells | Sizes |
 |---|---|---|
-| Transistor | 16 | nfet and pfet from 0.42/0.15 in one finger to 5/1 in 16 fingers, with the 2/4 current source, the largest single finger (50/20) and 28.1/1 in 40 fingers at the latch-up reach |
+| Transistor | 16 | nfet and pfet from 0.42/0.15 in one finger to 5/1 in 16 fingers, with the 2/4 current source, the largest single finger (50/20) and 28.04/1 in 40 fingers at the latch-up reach |
 | Pair | 10 | nfet and pfet from 0.42/0.15 with 2 units per side to 80/1 per side in 8 fingers on one row and in 16 fingers on two rows |
 | Mirror | 6 | nfet and pfet from 0.42/0.15 with a 0.15 um cascode to 2/4 with a 1 um cascode at 1:2 |
-| MIM array | 3 | 2 um units with two capacitors, 5 um units and 10 um units with the block's six |
+| MIM array | 5 | 2 um units with two capacitors, 5 um units and 10 um units with the block's six, and two maps that keep each capacitor in one column |
+| Buffer | 2 | One inverter of 1/0.5 and 2/0.5, and the block's wordline driver, two inverters of 0.42/0.15 and 0.84/0.15 |
 
 No release tag is cut, because `signoff/pending` still holds the rows of the block.
 The guard ring is signed off as part of every cell. It is not a cell of its own,
