@@ -18,6 +18,7 @@ $(VENV)/installed: pyproject.toml
 
 layouts: $(VENV)/installed
 	$(PY) -m gunlay.build build
+	$(PY) -m cim.opamp_layout build
 
 # check that the committed schematics hold the derived sizes and the bench its schedule
 netlists: $(VENV)/installed
@@ -47,7 +48,7 @@ pytest: $(VENV)/installed
 
 # run the matching checks on every cell with a matched group
 check-matching: layouts
-	$(PY) -m gunlay.checks $$($(PY) -m gunlay.library matched)
+	$(PY) -m gunlay.checks $$($(PY) -m gunlay.library matched) build/gds/opamp.gds
 
 # run every configuration, and fail on the first that fails
 signoff: layouts netlists

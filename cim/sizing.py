@@ -37,6 +37,7 @@ INL_BUDGET = 0.35
 BOW_BUDGET = 0.1
 MEMORY_BUDGET = 0.02
 PHASE_MARGIN_TARGET = 68
+LAYOUT_UNITS = 2
 
 # currents chosen from the plan's budget
 TAIL_UNITS = 12
@@ -177,9 +178,12 @@ def derive(corner="tt", compensation_units=None):
     sizes["logic_p_w"] = 0.84
     sizes["logic_l"] = 0.15
 
-    # compensation from the phase-margin prediction
+    # Take the compensation from the phase-margin prediction, and add units for the layout. The hand
+    # analysis leaves out the wiring and junctions on VCM, the CMFB tails, TAIL and the bias lines,
+    # which cost the common-mode loop about 13 degrees after extraction (doc/opamp_layout.rst). Two
+    # units more per side brought the extracted op-amp from 50.0 to 60.2 degrees at ff.
     if compensation_units is None:
-        compensation_units = choose_compensation(sizes)
+        compensation_units = choose_compensation(sizes) + LAYOUT_UNITS
     sizes["compensation_m"] = compensation_units
     return sizes
 
@@ -801,7 +805,8 @@ def write_report(file, sizes, predicted, quartered, simulated, switches, cells, 
              f"Every size comes from cim/sizing.py. A device group's width follows from its current and the gm/Id "
              f"chosen for it at tt, read from the device tables. The compensation capacitor is the fewest "
              f"{CAP_UNIT_UM} um units for which the hand analysis gives every loop {PHASE_MARGIN_TARGET} degrees "
-             f"at every corner, which leaves room for what that analysis leaves out.", ""]
+             f"at every corner, and {LAYOUT_UNITS} units more for the layout's parasitics on the common-mode "
+             f"path, which that analysis leaves out (doc/opamp_layout.rst).", ""]
     rows = []
     for name, (device, current, width, length) in devices(sizes).items():
         rows.append([GROUP_NAMES[name], device, number(width), number(length), number(current * 1e6)])

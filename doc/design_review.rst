@@ -7,10 +7,10 @@ layout library. It worked concrete cases through the plan at the worst corner,
 by reading and hand calculation, and kept only faults that it could show with
 a failing case.
 
-The block's schematic, the op-amp's three benches (openloop, loop and noise),
-the transfer bench, the two compensation faults and the sizing study of the
-read-out exist. The block's layouts, its other benches and the layout fault do
-not exist yet. Where the last column of a table names a bench or
+The block's schematic, the op-amp's layout and its three benches (openloop,
+loop and noise), the transfer bench, the two compensation faults and the sizing
+study of the read-out exist. The layouts of the other cells, the block's other
+benches and the layout fault do not exist yet. Where the last column of a table names a bench or
 a fault of the Verification section of the plan, the column says whether it
 is written. The figures of the sizing study are in doc/sizing.rst, which
 ``make sizing`` writes.
@@ -98,8 +98,9 @@ the review of the fixes that it led to. The fixes are part of the plan now.
        cut to a quarter). The common-mode loop falls to about 0 degrees and
        rings, but the held difference still settles. Because settle_ns also
        judges OUTP and OUTN (finding 25), the comp_cap_quarter_settling fault
-       of signoff/cim_column.toml is caught at all five corners, with 76.5 to
-       77.9 ns.
+       of signoff/cim_column.toml is caught, at sf only, with 51.0 ns against
+       50 (39.7 ns at fs and 4.2 to 8.9 ns at the other corners, with the
+       compensation at 9 units).
    * - 6
      - On 2 cores, about 100 model loads cost 17 CPU-minutes, and 800 to
        2,000 conversions on a 300-device extracted netlist at 5 CPU-seconds
@@ -126,7 +127,8 @@ the review of the fixes that it led to. The fixes are part of the plan now.
        ``signoff run signoff/cim_column.toml`` (item open_loop_gain/schematic),
        and the stage-1 output level at sf and ss in the sizing study's
        conversion transient (doc/sizing.rst, Simulated figures at each
-       corner). The extracted layout is not built yet.
+       corner). The same bench runs on the extracted op-amp (item
+       open_loop_gain, and doc/opamp_layout.rst).
    * - 8
      - In an ABBA row on one diffusion strip the end dummy's inner terminal is
        the tail or a drain, not a supply. A rule that ties a dummy's gate,
@@ -164,7 +166,8 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - The loop bench in reset, integrate and hold at every corner on the
        op-amp schematic, run by ``signoff run signoff/cim_column.toml`` (item
        phase_margin/schematic), and ``test_phase_margin_in_reset`` of
-       tests/test_sizing.py. The extracted layout is not built yet.
+       tests/test_sizing.py. The same bench runs on the extracted op-amp
+       (item phase_margin, and doc/opamp_layout.rst).
    * - 11
      - At tt with every weight 1 and code 16, the current-source devices give
        about 11 fC of channel charge to VCELL. On 0.55 pF of gate load VCELL
@@ -174,7 +177,7 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - At least 3.5 pF of MOS capacitance on VCELL, which holds the bow near
        0.15 step and takes about 1,000 um2.
      - The transfer bench's inl_steps and vcell_step_mv at every corner on
-       the block's schematic (0.086 to 0.106 step, and 6.3 to 9.1 mV).
+       the block's schematic (0.091 to 0.099 step, and 6.3 to 9.1 mV).
    * - 12
      - At fs, -40 C, 1.62 V a replica with the two switches above its
        current-source device has their sources near VCELL (about 0.77 V),
@@ -259,7 +262,7 @@ holds. Their fixes are part of the plan.
        and the VCELL study's 20 mismatch samples at tt (doc/sizing.rst, Read
        stack and VCELL). The transfer bench reports inl_steps through
        ``worst_set_inl`` at every corner and in 20 mismatch samples at tt on
-       the block's schematic, 0.310 step in the worst sample.
+       the block's schematic, 0.330 step in the worst sample.
 
 Review of the third-round fixes
 -------------------------------
@@ -321,10 +324,9 @@ fault and the seven minor ones below, each fixed in the plan.
      - A code-16 kick must decay to 0.02 step within one conversion.
      - The VCELL study, which reads codes 16 and 8 after a code-16 run and
        after idle conversions at every corner, and the transfer bench's
-       vcell_memory_steps on the block's schematic, 0.005 to 0.037 step. At
-       ff that figure comes from a spread of about 1 mV between identical
-       code-16 conversions and misses the plan's 0.02 step (README, What the
-       block's schematic leaves open).
+       vcell_memory_steps on the block's schematic, 0.004 to 0.023 step,
+       which misses the plan's 0.02 step at fs (README, What the block's
+       schematic leaves open).
    * - 22
      - With the capm spacing, the bottom-plate spacing and a dummy ring, the
        MIM array is about 11,300 to 12,700 um2 and the VCELL capacitor about
@@ -371,7 +373,7 @@ quarter of Cc was run as well.
        the converter that follows samples both pins.
      - ``python3 -m cim.transfer`` with its ringing common-mode case in
        tests/test_transfer.py, and the comp_cap_quarter_settling fault,
-       caught at all five corners (76.5 to 77.9 ns).
+       caught at sf only (51.0 ns).
    * - 26
      - The op-amp's diode and the VCELL generator's reference diodes share
        the one 5 uA IBIAS input. The op-amp gets 3.77 uA and the generator
@@ -381,15 +383,15 @@ quarter of Cc was run as well.
      - IBIAS enters one diode, and the op-amp and the VCELL generator each
        get a copy pushed in from a PMOS mirror (spice/templates/bias.spice).
      - The transfer bench on the block's schematic at every corner: cell step
-       22.4 to 29.6 mV and 271.9 uA of supply at tt.
+       22.4 to 29.6 mV and 272.9 uA of supply at tt.
    * - 27
      - One conversion of the joined schematic took 8.9 CPU-seconds at a
        0.05 ns step, about 5 CPU-hours for the plan's conversions.
      - serious
      - The block's transients use a 0.5 ns maximum step, the history cases
        run at the corners only, and the CPU time is measured.
-     - ``python -m cim.crosscheck --cpu``: 2.0 CPU-seconds a conversion in a
-       corner run and 2.6 in a mismatch sample at tt. The extracted block is
+     - ``python -m cim.crosscheck --cpu``: 2.29 CPU-seconds a conversion in a
+       corner run and 2.34 in a mismatch sample at tt. The extracted block is
        not built yet.
    * - 28
      - At fs, -40 C, after a 1 us supply ramp with RST and SMP high, the

@@ -87,6 +87,18 @@ class Drawing:
             self.port_records[name] = Port(name, x, y, layer, width, direction)
             self.backend.port(self.cell, name, self.layers[layer], x, y, width, DIRECTIONS[direction])
 
+    def add_port(self, name, layer, box, direction):
+        """Keep a port over a box of metal, with no pin shape or text."""
+        if name in self.port_records:
+            raise LayoutError(f"name: the port name {name} is used twice in {self.name}")
+        x = (box[0] + box[2]) // 2
+        y = (box[1] + box[3]) // 2
+        x -= x % rules.GRID
+        y -= y % rules.GRID
+        width = box[2] - box[0] if direction in ("north", "south") else box[3] - box[1]
+        self.port_records[name] = Port(name, x, y, layer, width, direction)
+        self.backend.port(self.cell, name, self.layers[layer], x, y, width, DIRECTIONS[direction])
+
     def marker(self, name, box):
         """Mark a matched group with a box and its name on the marker layer."""
         self.rect("marker", box)

@@ -312,7 +312,9 @@ class MatchedBlock:
             else:
                 drawing.rect("li1", (box[0], box[1], inner[2], box[3]))
 
-        # label each pin on its first bus
+        # label each pin on its first bus, and keep the others as ports NET_1, NET_2 and so on
         for net in pins:
             drawing.pin(net, "met2", self.buses[net][0])
+            for index, box in enumerate(self.buses[net][1:], 1):
+                drawing.add_port(f"{net}_{index}", "met2", box, "north")
         return inner

@@ -18,6 +18,9 @@ XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W={bias_w} L={bias_l} nf=1 m={tai
 XM1A YN XP TAIL VSS sky130_fd_pr__nfet_01v8 W={pair_w} L={pair_l} nf=1 m={pair_m}
 XM1B YP XN TAIL VSS sky130_fd_pr__nfet_01v8 W={pair_w} L={pair_l} nf=1 m={pair_m}
 
+* dummies at both ends of the pair's two rows, in the tail's diffusion with their gates off
+XM1D TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 W={pair_w} L={pair_l} nf=1 m=4
+
 * stage-1 loads, fixed and common-mode controlled
 XM5A SN VBP VDD VDD sky130_fd_pr__pfet_01v8 W={load_w} L={load_l} nf=1 m={load_m}
 XM5B SP VBP VDD VDD sky130_fd_pr__pfet_01v8 W={load_w} L={load_l} nf=1 m={load_m}

@@ -283,7 +283,8 @@ stage-1 load follows the common-mode feedback, which compares XP and XN with VBL
 A start-up detector pulls the stage-1 outputs down while both summing nodes sit low,
 and its inverted output READY tells the read-out's boosters that the summing nodes
 have come up. The schematic holds nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices
-only, and has no layout yet.
+only. The four dummies at the ends of the input pair's rows are in it too, because
+the layout draws them.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -293,6 +294,54 @@ only, and has no layout yet.
 | IBIAS | input | 5 uA into the pin |
 | READY | output | High once the start-up detector has let go |
 | VDD, VSS | supply | 1.8 V and ground |
+
+### Layout
+
+`python -m cim.opamp_layout`, which `make layouts` runs, places and routes the
+op-amp from gunlay's primitives and reads every size from `spice/opamp.spice`, so
+LVS holds the layout to the sized schematic. The input pair is the common-centroid
+pair with 8 units per side on two rows and its end dummies. Both compensation
+capacitors are one array of 10 um MIM units, two rows of 9 interleaved ABAB, with a
+dummy ring. Every other device is one multi-finger transistor in its own guard ring,
+with one cell for each size. The nfets stand in one row, and the pfets, turned half a
+turn, in a row above. Each port runs straight on met2 to a met3 track of its net in
+the channel beside its row. A met4 link near the net's own ports joins its tracks in
+different channels, and the capacitor array's nets link at the right end. The pair's
+ports leave its ring on met3, because its own buses are met2. The CMFB's nfets stand
+under its pfets, which keeps VCM and the CMFB tails short. The layout is 328.6 um by
+74.2 um, and both matching groups (the pair and the capacitor array) pass the
+matching checks.
+
+`python -m cim.opamp_layout --compare` runs the openloop, loop and noise benches on
+the schematic and on the netlist that `signoff extract` writes, at every corner, and
+writes `doc/opamp_layout.rst`.
+
+| Corner | Gain (dB) | Least margin (deg) | Noise (nV/sqrt(Hz)) | Unity-gain frequency (MHz) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 78.02 / 78.02 | 73.90 / 64.74 | 19.09 / 19.47 | 49.9 / 49.2 |
+| ss, 1.62 V, 125 C | 76.11 / 76.11 | 76.17 / 67.66 | 22.86 / 23.27 | 36.4 / 36.0 |
+| ff, 1.98 V, -40 C | 78.50 / 78.50 | 69.99 / 60.15 | 17.03 / 17.41 | 64.8 / 63.8 |
+| sf, 1.62 V, -40 C | 78.32 / 78.32 | 69.93 / 62.62 | 16.50 / 16.83 | 56.9 / 56.1 |
+| fs, 1.62 V, -40 C | 78.52 / 78.52 | 71.61 / 61.28 | 16.58 / 16.91 | 55.9 / 55.2 |
+| Limit | at least 60 | at least 55 | at most 25 | |
+
+Each cell gives the schematic's figure, then the extracted one.
+
+The least margin is the common-mode loop's in reset in every case. Layout parasitics
+cost that loop 7 to 10 degrees. The first layout ran every track to links at the
+right end of the rows and gave 37.5 to 46.4 degrees after extraction, with 112 fF of
+wiring on VCM and 76 fF on a CMFB tail. Links near each net's ports and the CMFB's
+devices grouped under one another gave 50.0 to 58.4 degrees. A run on that
+extracted netlist with capacitors removed node by node put about 6 degrees on the
+wiring of VCM and the CMFB tails and about 6 on TAIL and the bias lines. The sizing
+code now adds two compensation units to the hand analysis's seven, which gives 60.2
+degrees or more at every corner after extraction. The unity-gain frequency falls by
+about a fifth, and the sizing study still meets the reset, settling and cascode
+current budgets (doc/sizing.rst).
+
+The CMFB's sense devices are single transistors, not a matched group, because each
+half of a sense pair drives two drains (YP and YN) that the pair primitive cannot
+give.
 
 ### Sizing
 
@@ -326,21 +375,21 @@ conversion transient at tt, and checks the loop probe on a loop whose gain is kn
 ### Sign-off of the column
 
 `signoff/cim_column.toml` includes the locked limits in
-`signoff/cim_column.limits.toml` and lists the op-amp with `layout = ""`, so that
-`signoff run` holds the schematic to the open-loop gain, phase margin and noise rows
-at all five corners. The rows themselves stay open in `signoff/pending` until the
-block is laid out and extracted, so the run ends in `SIGNOFF OPEN`.
+`signoff/cim_column.limits.toml`. It gives the op-amp its layout, so `signoff run`
+holds the extracted op-amp to the open-loop gain, phase margin and noise rows at all
+five corners. Every other cell is listed with `layout = ""`, and its rows stay open
+in `signoff/pending` until the block is laid out, so the run ends in `SIGNOFF OPEN`.
 
-The schematic's figures from `signoff run signoff/cim_column.toml` on the commit that
-added the op-amp:
+The extracted op-amp's figures from `signoff run signoff/cim_column.toml` on the
+commit that laid out the op-amp:
 
 | Corner | Open-loop gain (dB) | Phase margin (deg) | Noise at 1 MHz (nV/sqrt(Hz)) |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 78.0 | 67.7 | 19.1 |
-| ss, 1.62 V, 125 C | 76.1 | 70.5 | 22.9 |
-| ff, 1.98 V, -40 C | 78.5 | 63.1 | 17.0 |
-| sf, 1.62 V, -40 C | 78.3 | 63.0 | 16.5 |
-| fs, 1.62 V, -40 C | 78.5 | 64.3 | 16.6 |
+| tt, 1.8 V, 27 C | 78.0 | 64.7 | 19.5 |
+| ss, 1.62 V, 125 C | 76.1 | 67.7 | 23.3 |
+| ff, 1.98 V, -40 C | 78.5 | 60.2 | 17.4 |
+| sf, 1.62 V, -40 C | 78.3 | 62.6 | 16.8 |
+| fs, 1.62 V, -40 C | 78.5 | 61.3 | 16.9 |
 | Limit | at least 60 | at least 55 | at most 25 |
 
 The least phase margin is the common-mode loop's in reset. In the run of `make sizing`
@@ -453,26 +502,30 @@ difference and garbled or missing files.
 
 ### Sign-off of the block's schematic
 
-`signoff/cim_column.toml` lists every cell with `layout = ""`, so the rows are judged
-on the schematic until the block is laid out. These figures come from `signoff run
-signoff/cim_column.toml` on the commit that added the block's schematic.
+`signoff/cim_column.toml` lists every cell but the op-amp with `layout = ""`, so the
+block's rows are judged on the schematic until the block is laid out. These figures come from `signoff run
+signoff/cim_column.toml` on the commit that laid out the op-amp, whose compensation
+grew from 7 to 9 units after extraction.
 
 | Corner | INL (step) | Settling (ns) | Cell step (mV) | Supply (uA) | VCELL step (mV) | VCELL memory (step) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.086 | 4.9 | 25.5 | 271.9 | 7.6 | 0.010 |
-| ss, 1.62 V, 125 C | 0.100 | 9.6 | 22.4 | | 9.1 | 0.009 |
-| ff, 1.98 V, -40 C | 0.106 | 2.3 | 29.6 | | 6.5 | 0.037 |
-| sf, 1.62 V, -40 C | 0.095 | 4.6 | 23.7 | | 6.6 | 0.005 |
-| fs, 1.62 V, -40 C | 0.096 | 3.4 | 23.5 | | 6.3 | 0.009 |
+| tt, 1.8 V, 27 C | 0.095 | 11.0 | 25.5 | 272.9 | 7.5 | 0.013 |
+| ss, 1.62 V, 125 C | 0.099 | 20.7 | 22.4 | | 9.1 | 0.019 |
+| ff, 1.98 V, -40 C | 0.091 | 5.3 | 29.6 | | 6.5 | 0.008 |
+| sf, 1.62 V, -40 C | 0.098 | 9.5 | 23.7 | | 6.6 | 0.004 |
+| fs, 1.62 V, -40 C | 0.096 | 8.1 | 23.5 | | 6.3 | 0.023 |
 | Limit | at most 0.5 | at most 50 | 18 to 32 | at most 300 | | |
 
-Over the 20 mismatch samples at tt the worst-set INL runs from 0.154 to 0.310 step,
-the worst in sample 11, against 0.5. The supply row applies at tt only.
+Over the 20 mismatch samples at tt the worst-set INL runs from 0.181 to 0.330 step,
+the worst in sample 9, against 0.5. The supply row applies at tt only.
 
-Both compensation faults are caught on the schematic. With both Cc cut to a quarter,
-the loop bench reads -13.7 to 1.6 degrees, and settle_ns reads 76.5 to 77.9 ns at all
-five corners, because the common-mode loop rings through the hold phase while the
-difference settles.
+Both compensation faults are caught. The op-amp's layout takes its capacitor units
+from the schematic, so in the patched copy the layout shrinks too. With both Cc cut to
+a quarter, the loop bench reads -23.1 to -10.4 degrees on the extracted op-amp. On
+the block's schematic the common-mode loop rings through the hold phase at sf and fs,
+and settle_ns reads 51.0 ns at sf, just past the 50 ns limit, and 39.7 ns at fs. At
+tt, ss and ff it reads 4.2 to 8.9 ns, so the settling fault is caught at one corner
+only.
 
 ### Second calculations
 
@@ -483,41 +536,41 @@ runs the same comparisons.
 | Figure | Block | Second calculation | Ratio | Bounds |
 |---|---|---|---|---|
 | Cell step | 25.52 mV | 24.26 mV, from the stacks' 1.0024 uA at the operating point over 50 ns on Cf's ten 206.6 fF units | 0.951 | 0.9 to 1.1 |
-| Settling of code 16 | 4.86 ns | 4.18 ns, from the sizing study's conversion of the op-amp with an ideal cell current and ideal gate drives | 0.860 | 0.67 to 1.5 |
-| Supply at code 16 | 264.2 uA | 270.0 uA, the designed branch currents plus the column's mean | 1.022 | 0.9 to 1.1 |
+| Settling of code 16 | 10.82 ns | 10.99 ns, from the sizing study's conversion of the op-amp with an ideal cell current and ideal gate drives | 1.015 | 0.67 to 1.5 |
+| Supply at code 16 | 263.2 uA | 270.0 uA, the designed branch currents plus the column's mean | 1.026 | 0.9 to 1.1 |
 
-The first-order estimate from the loop bench's slower hold-phase crossing (17.3 MHz,
-the common-mode loop) and OUTP's 34.4 mV lag at the sample edge gives 9.15 ns, 1.88
+The first-order estimate from the loop bench's slower hold-phase crossing (13.2 MHz,
+the common-mode loop) and OUTP's 50.1 mV lag at the sample edge gives 16.50 ns, 1.52
 times the block's figure. The common-mode loop gain falls by only about 15 dB per
 decade near its crossing, so one time constant does not describe it, and this
 estimate is printed but not held to a bound.
 
 ### Accuracy and CPU time
 
-`python -m cim.crosscheck --cpu` measured one full transfer run at tt at 158.0 CPU
-seconds (79 conversions, 2.0 s each) and one mismatch sample at 91.0 s (35
-conversions, 2.6 s each). `python -m cim.crosscheck --accuracy` reruns the first nine
+`python -m cim.crosscheck --cpu` measured one full transfer run at tt at 180.7 CPU
+seconds (79 conversions, 2.29 s each) and one mismatch sample at 81.9 s (35
+conversions, 2.34 s each). `python -m cim.crosscheck --accuracy` reruns the first nine
 conversions with a tighter tolerance and with a 0.05 ns step.
 
 | Corner | Run of nine conversions | CPU s | Largest shift of a held code |
 |---|---|---|---|
-| tt | reltol 1e-4, 0.5 ns step (the bench's own) | 20.5 | |
-| tt | reltol 1e-5 | 33.2 | +0.167 mV (+0.0066 step), code 16 |
-| tt | 0.05 ns step | 114.2 | +0.466 mV (+0.0183 step), code 16 |
-| ff | reltol 1e-4, 0.5 ns step (the bench's own) | 24.9 | |
-| ff | reltol 1e-5 | 32.1 | +0.193 mV (+0.0065 step), code 16 |
-| ff | 0.05 ns step | 92.4 | -0.287 mV (-0.0097 step), code 16 |
+| tt | reltol 1e-4, 0.5 ns step (the bench's own) | 17.5 | |
+| tt | reltol 1e-5 | 25.5 | +0.048 mV (+0.0019 step), code 16 |
+| tt | 0.05 ns step | 116.8 | +0.363 mV (+0.0142 step), code 16 |
+| ff | reltol 1e-4, 0.5 ns step (the bench's own) | 27.8 | |
+| ff | reltol 1e-5 | 30.0 | +0.513 mV (+0.0173 step), code 16 |
+| ff | 0.05 ns step | 92.6 | -0.187 mV (-0.0063 step), code 3 |
 
-Codes 1 to 5 move by at most 0.13 mV in these runs. The shifts grow with the code,
+Codes 1 to 5 move by at most 0.19 mV in these runs. The shifts grow with the code,
 so the endpoint fit of the INL removes most of them.
 
-One `signoff run signoff/cim_column.toml` on 8 cores took 335 s for the rows and 348 s
+One `signoff run signoff/cim_column.toml` on 8 cores took 389 s for the rows and 363 s
 for the two faults. It holds 395 conversions at the corners, 700 in the mismatch
-samples and 395 more in the settling fault, about 1,500 in all, or about 3,400 CPU
+samples and 395 more in the settling fault, about 1,500 in all, or about 3,500 CPU
 seconds. The extracted block will cost more per conversion. If it costs k times the
-schematic, the block's sign-off takes about 11.4 k minutes, and CI also holds the
+schematic, the block's sign-off takes about 12.5 k minutes, and CI also holds the
 library's sign-off, the tests and the sizing check, about 12 minutes today. Within
-CI's 60 minutes that leaves room for k up to about 3.5 before the pattern, startup
+CI's 60 minutes that leaves room for k up to about 3.8 before the pattern, startup
 and trnoise benches are added. When conversions must be cut, the history cases go
 first, which saves 27 of the 79 conversions at each corner. The single cells and the
 worst-set method stay.
@@ -525,14 +578,12 @@ worst-set method stay.
 ### What the block's schematic leaves open
 
 - No cell of the block has a layout, so every row stays pending until extraction.
-- At ff, identical code-16 conversions in one run read up to 0.95 mV apart (0.032
-  step), from the 0.5 ns step while the output still moves after the wordlines
-  fall, while VCELL differs by 0.05 mV between the two history cases. The VCELL memory
-  figure at ff (0.037 step) is set by that spread and misses the plan's budget of
-  0.02 step.
+- The VCELL memory reads 0.004 to 0.023 step over the corners and misses the plan's
+  budget of 0.02 step at fs. There, code 16 after idle conversions reads 0.54 mV
+  above code 16 after a run of code 16, while VCELL sits 0.08 mV lower after the run
+  and the code-16 conversions of the run agree within 0.12 mV.
 - The mismatch samples draw one mismatch value for each device written with m, so the
-  bias copies and the VCELL replica move the cell step of a sample (20.6 mV in sample
-  11). The worst-set INL does not depend on that gain.
+  bias copies and the VCELL replica move the cell step of a sample. The worst-set INL does not depend on that gain.
 - Before READY, each booster draws 10 to 40 uA from VBL through the two devices
   that pass VBL to its reference, against the device that holds the reference at
   VSS (doc/sizing.rst, Switches and boosters). The startup bench, which would show
