@@ -14,13 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "opamp.spice"
 PORTS = ["XP", "XN", "OUTP", "OUTN", "VBL", "IBIAS", "READY", "VDD", "VSS"]
 
-# devices drawn by the pair and the capacitor array rather than one transistor cell each
+# devices drawn by the pairs and the capacitor array rather than one transistor cell each
 PAIR = ("XM1A", "XM1B")
+SENSE = {"SENSE1": ("XMC1", "XMC2", "XMC3"), "SENSE2": ("XMC4", "XMC5", "XMC6")}
 COMPENSATION = ("XCCA", "XCCB")
+GROUPED = (PAIR + COMPENSATION + ("XM1D", "XMCD1", "XMCD2")
+           + tuple(name for group in SENSE.values() for name in group))
 
 # left to right along each row, with the CMFB's nfets under its pfets
-NMOS_ROW = ["XMB1", "XMB2", "XMB4", "XMB6", "XM8A", "XM2A", "PAIR", "XMT", "XM2B", "XM8B", "XMCT1", "XMC1",
-            "XMC2", "XMC3", "XMC4", "XMC5", "XMC6", "XMCT2", "XMD2", "XMD3", "XMD4", "XMD5", "XMR1"]
+NMOS_ROW = ["XMB1", "XMB2", "XMB4", "XMB6", "XM8A", "XM2A", "PAIR", "XMT", "XM2B", "XM8B", "XMCT1", "SENSE1",
+            "SENSE2", "XMCT2", "XMD2", "XMD3", "XMD4", "XMD5", "XMR1"]
 PMOS_ROW = ["XMB3", "XMB3C", "XMB5", "XMB7", "XM6A", "XM5A", "XM7A", "XM7B", "XM5B", "XM6B", "XM9A", "XM9B",
             "XMCE", "XMCD", "XMD1", "XMR2"]
 
@@ -53,7 +56,7 @@ def cells(schematic, backend=None):
     drawn = {}
     made = {}
     for name, (model, nodes, width, length, count) in schematic.items():
-        if name in PAIR or name in COMPENSATION:
+        if name in GROUPED:
             continue
 
         # draw each size once, since a backend keeps one cell of a name
@@ -68,9 +71,24 @@ def cells(schematic, backend=None):
     if first[2:] != second[2:] or first[1][2:] != second[1][2:]:
         raise LayoutError("schematic: the two input devices differ in size, source or body")
     units = first[4] // 2
-    cell = pair("nfet_01v8", first[2], first[3], units, "ABBA/BAAB", backend=backend)
+    cell = pair("nfet_01v8", first[2], first[3], units, "ABBA/BAAB", name="opamp_input_pair", backend=backend,
+                group="input_pair")
     drawn["PAIR"] = (cell, {"DA": first[1][0], "GA": first[1][1], "DB": second[1][0], "GB": second[1][1],
                             "S": first[1][2], "B": first[1][3]})
+
+    # each CMFB sense pair as one row, its VBL half split into the two drains
+    for group, names in SENSE.items():
+        side, first, second = (schematic[name] for name in names)
+        if first[1][1:] != second[1][1:] or first[2:] != second[2:] or side[2:4] != first[2:4]:
+            raise LayoutError(f"schematic: the VBL halves of {group} differ in gate, source, body or size")
+        if side[4] != first[4] + second[4] or side[1][2:] != first[1][2:]:
+            raise LayoutError(f"schematic: the two sides of {group} differ in units, source or body")
+        # draw a cell of its own for each, since a marker's name must differ between groups
+        number = group[-1]
+        cell = pair("nfet_01v8", side[2], side[3], side[4] // 2, "ABCA", name=f"opamp_sense_pair_{number}",
+                    backend=backend, group=f"sense_pair_{number}")
+        drawn[group] = (cell, {"DA": side[1][0], "GA": side[1][1], "DB": first[1][0], "DC": second[1][0],
+                               "GB": first[1][1], "S": side[1][2], "B": side[1][3]})
 
     # both compensation capacitors interleaved in one array
     first, second = (schematic[name] for name in COMPENSATION)
@@ -83,6 +101,14 @@ def cells(schematic, backend=None):
     drawn["CC"] = (cell, {"CCA_T": first[1][0], "CCA_B": first[1][1], "CCB_T": second[1][0],
                           "CCB_B": second[1][1], "VSS": "VSS"})
     return drawn
+
+
+# ports of each matched group that leave for the channels, and where along its bus each leaves
+MATCHED = {
+    "PAIR": (("S", 0.9), ("GA", None), ("DA_1", 0.2), ("DB_1", 0.05), ("GB_1", None)),
+    "SENSE1": (("S", 0.9), ("GA", None), ("DA", 0.15), ("DB", None), ("DC", None), ("GB", None)),
+    "SENSE2": (("S", 0.9), ("GA", None), ("DA", 0.15), ("DB", None), ("DC", None), ("GB", None)),
+}
 
 
 class Channel:
@@ -136,11 +162,11 @@ def facing(instance, port):
 def stubs_of(name, instance, nets):
     """Return [(port, net)] of the ports that leave a cell for its channels."""
     found = []
-    if name == "PAIR":
+    if name in MATCHED:
         bus = instance.cell.drawing.port_records
 
         # take the top row's buses at points apart from each other
-        for port_name, fraction in (("S", 0.5), ("GA", None), ("DA_1", 0.2), ("DB_1", 0.05), ("GB_1", None)):
+        for port_name, fraction in MATCHED[name]:
             record = bus[port_name]
             x = record.x if fraction is None else record.x - record.width // 2 + int(record.width * fraction)
             x -= x % 10
@@ -201,11 +227,14 @@ def build(backend=None, schematic_file=SCHEMATIC):
     # Run each stub straight to its track on met2. The pair's stubs start on met3 until they
     # leave its ring, because its own buses are met2.
     extents = {}
-    pair_box = nmos["PAIR"].transform_box(nmos["PAIR"].cell.drawing.extent(["tap"]))
+    # keep the links off every matched group, whose diffusion no met2 or higher may cross
+    groups = [nmos[group].transform_box(nmos[group].cell.drawing.extent(["tap"])) for group in MATCHED]
     for port, net, channel in stubs:
         y = channel.track(net)
-        if port.name.startswith("PAIR."):
-            edge = pair_box[1] - RING_CLEARANCE if y < port.y else pair_box[3] + RING_CLEARANCE
+        group = port.name.split(".")[0]
+        if group in MATCHED:
+            box = nmos[group].transform_box(nmos[group].cell.drawing.extent(["tap"]))
+            edge = box[1] - RING_CLEARANCE if y < port.y else box[3] + RING_CLEARANCE
             waypoint = Port(f"{net}_waypoint", port.x, edge, "met2", 0, "north")
             composition.route(port, waypoint, "met3", net)
             port = waypoint
@@ -218,7 +247,7 @@ def build(backend=None, schematic_file=SCHEMATIC):
         previous = None
         for name, instance in row.items():
             nets = drawn[name][1]
-            if "S" in nets and nets["S"] == body and name not in ("PAIR", "CC"):
+            if "S" in nets and nets["S"] == body and name not in MATCHED and name != "CC":
                 composition.route(instance.port("S"), instance.port("B"), "met1", body, bend="vertical")
             if previous is not None:
                 composition.route(previous.port("B"), instance.port("B"), "met1", body, bend="vertical")
@@ -245,7 +274,7 @@ def build(backend=None, schematic_file=SCHEMATIC):
         for step in range(400):
             x = target + (step + 1) // 2 * LINK_PITCH * (1 if step % 2 else -1)
             x -= x % 10
-            clear = not pair_box[0] - LINK_PITCH < x < pair_box[2] + LINK_PITCH
+            clear = not any(box[0] - LINK_PITCH < x < box[2] + LINK_PITCH for box in groups)
             if clear and x > 0 and all(abs(x - other) >= LINK_PITCH for other in links.values()):
                 links[net] = x
                 break

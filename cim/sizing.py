@@ -165,6 +165,12 @@ def derive(corner="tt", compensation_units=None):
     sizes["sense_l"] = LENGTHS["sense"]
     sizes["sense_w"] = snap(sense_tail / 2 / 2 / density(nfet, LENGTHS["sense"], SENSE_GM_ID), 0.5)
 
+    # Draw each sense device as fingers of half its width, so that a sense pair is one row of
+    # two-finger units (XP side twice, each VBL half once) in the layout.
+    sizes["sense_finger"] = sizes["sense_w"] / 2
+    if sizes["sense_finger"] < 0.42:
+        raise SizingError(f"a sense finger of {sizes['sense_finger']} um is under the 0.42 um rule")
+
     # start-up detector, weak on purpose
     sizes["detector_pull_up_w"] = 0.42
     sizes["detector_pull_up_l"] = 4

@@ -96,11 +96,11 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - The sizing study predicts and simulates the loop and the settling
        with a quarter of Cc at all five corners (doc/sizing.rst, Compensation
        cut to a quarter). The common-mode loop falls to about 0 degrees and
-       rings, but the held difference still settles. Because settle_ns also
-       judges OUTP and OUTN (finding 25), the comp_cap_quarter_settling fault
-       of signoff/cim_column.toml is caught, at sf only, with 51.0 ns against
-       50 (39.7 ns at fs and 4.2 to 8.9 ns at the other corners, with the
-       compensation at 9 units).
+       rings, but the held difference still settles. settle_ns also judges
+       OUTP and OUTN (finding 25), but with the compensation at 9 units the
+       common-mode ringing dies out within the hold phase, and the
+       comp_cap_quarter_settling fault reads 4.9 to 31.7 ns against 50. It
+       is not caught and stands in signoff/pending with these figures.
    * - 6
      - On 2 cores, about 100 model loads cost 17 CPU-minutes, and 800 to
        2,000 conversions on a 300-device extracted netlist at 5 CPU-seconds
@@ -177,7 +177,7 @@ the review of the fixes that it led to. The fixes are part of the plan now.
      - At least 3.5 pF of MOS capacitance on VCELL, which holds the bow near
        0.15 step and takes about 1,000 um2.
      - The transfer bench's inl_steps and vcell_step_mv at every corner on
-       the block's schematic (0.091 to 0.099 step, and 6.3 to 9.1 mV).
+       the block's schematic (0.094 to 0.111 step, and 6.3 to 9.1 mV).
    * - 12
      - At fs, -40 C, 1.62 V a replica with the two switches above its
        current-source device has their sources near VCELL (about 0.77 V),
@@ -262,7 +262,7 @@ holds. Their fixes are part of the plan.
        and the VCELL study's 20 mismatch samples at tt (doc/sizing.rst, Read
        stack and VCELL). The transfer bench reports inl_steps through
        ``worst_set_inl`` at every corner and in 20 mismatch samples at tt on
-       the block's schematic, 0.330 step in the worst sample.
+       the block's schematic, 0.296 step in the worst sample.
 
 Review of the third-round fixes
 -------------------------------
@@ -324,9 +324,10 @@ fault and the seven minor ones below, each fixed in the plan.
      - A code-16 kick must decay to 0.02 step within one conversion.
      - The VCELL study, which reads codes 16 and 8 after a code-16 run and
        after idle conversions at every corner, and the transfer bench's
-       vcell_memory_steps on the block's schematic, 0.004 to 0.023 step,
-       which misses the plan's 0.02 step at fs (README, What the block's
-       schematic leaves open).
+       vcell_memory_steps on the block's schematic, 0.002 to 0.009 step in
+       the last run. Earlier runs read up to 0.037 step, of the size of the
+       solver's error at a 0.5 ns step (README, What the block's schematic
+       leaves open).
    * - 22
      - With the capm spacing, the bottom-plate spacing and a dummy ring, the
        MIM array is about 11,300 to 12,700 um2 and the VCELL capacitor about
@@ -372,8 +373,9 @@ quarter of Cc was run as well.
      - settle_ns measures the difference and each of OUTP and OUTN, because
        the converter that follows samples both pins.
      - ``python3 -m cim.transfer`` with its ringing common-mode case in
-       tests/test_transfer.py, and the comp_cap_quarter_settling fault,
-       caught at sf only (51.0 ns).
+       tests/test_transfer.py. The comp_cap_quarter_settling fault is not
+       caught on the block's schematic (31.7 ns at worst) and stands in
+       signoff/pending.
    * - 26
      - The op-amp's diode and the VCELL generator's reference diodes share
        the one 5 uA IBIAS input. The op-amp gets 3.77 uA and the generator
@@ -383,15 +385,15 @@ quarter of Cc was run as well.
      - IBIAS enters one diode, and the op-amp and the VCELL generator each
        get a copy pushed in from a PMOS mirror (spice/templates/bias.spice).
      - The transfer bench on the block's schematic at every corner: cell step
-       22.4 to 29.6 mV and 272.9 uA of supply at tt.
+       22.4 to 29.6 mV and 273.0 uA of supply at tt.
    * - 27
      - One conversion of the joined schematic took 8.9 CPU-seconds at a
        0.05 ns step, about 5 CPU-hours for the plan's conversions.
      - serious
      - The block's transients use a 0.5 ns maximum step, the history cases
        run at the corners only, and the CPU time is measured.
-     - ``python -m cim.crosscheck --cpu``: 2.29 CPU-seconds a conversion in a
-       corner run and 2.34 in a mismatch sample at tt. The extracted block is
+     - ``python -m cim.crosscheck --cpu``: 2.48 CPU-seconds a conversion in a
+       corner run and 2.03 in a mismatch sample at tt. The extracted block is
        not built yet.
    * - 28
      - At fs, -40 C, after a 1 us supply ramp with RST and SMP high, the

@@ -30,7 +30,8 @@ TRANSISTORS = [
 ]
 
 # Common-centroid pairs from the smallest legal one to the plan's 80/1 input
-# pair in 8 fingers on one row and in 16 fingers on two rows.
+# pair in 8 fingers on one row and in 16 fingers on two rows, and the op-amp's
+# CMFB sense pair with its VBL side split between two drains.
 PAIRS = [
     {"device": device, **size}
     for size in (
@@ -39,6 +40,7 @@ PAIRS = [
         {"w": 1, "l": 0.5, "units": 4, "pattern": "ABBA/BAAB"},
         {"w": 10, "l": 1, "units": 4, "pattern": "ABBA"},
         {"w": 5, "l": 1, "units": 8, "pattern": "ABBA/BAAB"},
+        {"w": 0.5, "l": 4, "units": 2, "pattern": "ABCA"},
     )
     for device in DEVICES
 ]

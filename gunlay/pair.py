@@ -6,8 +6,7 @@ from .netlist import mosfet, subcircuit
 from .rows import Gate, MatchedBlock, Row
 from .transistor import MAX_LENGTH, MAX_WIDTH, Cell, check_parameters, to_nm
 
-PATTERNS = {"ABBA": 1, "ABBA/BAAB": 2}
-PORTS = ("DA", "DB", "GA", "GB", "S", "B")
+PATTERNS = {"ABBA": 1, "ABBA/BAAB": 2, "ABCA": 1}
 
 
 def sequences(pattern, units):
@@ -16,6 +15,8 @@ def sequences(pattern, units):
         raise LayoutError(f"pattern: {pattern!r} is not one of {', '.join(PATTERNS)}")
     if not isinstance(units, int) or isinstance(units, bool) or units < 2 or units % 2:
         raise LayoutError(f"units: {units!r} is not an even count of units per side of 2 or more")
+    if pattern == "ABCA":
+        return ["ABCA" * (units // 2)]
     if PATTERNS[pattern] == 1:
         return ["ABBA" * (units // 2)]
     first = ("ABBA" * units)[:units]
@@ -33,7 +34,8 @@ def pair_row(order, width, length):
     columns = ["S", "S"]
     for unit in order:
         side = "bottom" if unit == "A" else "top"
-        gates += [Gate(f"G{unit}", length, side), Gate(f"G{unit}", length, side)]
+        gate = "GA" if unit == "A" else "GB"
+        gates += [Gate(gate, length, side), Gate(gate, length, side)]
         columns += [f"D{unit}", "S"]
     gates.append(Gate("B", length, "bottom", dummy=True))
     columns.append("S")
@@ -45,12 +47,16 @@ def cell_name(device, width, length, units, pattern):
     return f"pair_{device}_{size}_{pattern.replace('/', '_').lower()}"
 
 
-def pair(device, w, l, units=2, pattern="ABBA", name=None, backend=None):
+def pair(device, w, l, units=2, pattern="ABBA", name=None, backend=None, group="pair"):
     """Draw a common-centroid differential pair with end dummies in its guard ring.
 
     w is the width of one finger and l the gate length, both in um. Each unit
     is two fingers around a drain, and units is the count per side. The tail S
-    and the dummies' gates (tied to the ring B) are shared by both sides.
+    and the dummies' gates (tied to the ring B) are shared by both sides. In
+    the pattern ABCA the second side is split into two devices, B and C, which
+    share the gate GB but have their own drains, with half the units each, and
+    the units of A stand around them. group names the matched group's marker,
+    which must differ between the pairs of one layout.
     """
     width = to_nm("w", w, MAX_WIDTH)
     length = to_nm("l", l, MAX_LENGTH)
@@ -60,7 +66,8 @@ def pair(device, w, l, units=2, pattern="ABBA", name=None, backend=None):
     drawing = Drawing(name, backend=backend)
 
     # draw the rows, the second one above the first
-    block = MatchedBlock(drawing, down=["S"], up=["DA", "DB"], body="B")
+    sides = sorted(set("".join(orders)))
+    block = MatchedBlock(drawing, down=["S"], up=[f"D{side}" for side in sides], body="B")
     y = 0
     for order in orders:
         row = pair_row(order, width, length)
@@ -72,15 +79,16 @@ def pair(device, w, l, units=2, pattern="ABBA", name=None, backend=None):
     # join the rows at the sides
     if len(orders) == 2:
         block.join(left=["S", "GA"], right=["GB", "DA", "DB"])
-    block.finish("ptap" if device == "nfet_01v8" else "ntap", "pair", ["DA", "DB", "GA", "GB", "S"], "B")
+    pins = [f"D{side}" for side in sides] + ["GA", "GB", "S"]
+    block.finish("ptap" if device == "nfet_01v8" else "ntap", group, pins, "B")
 
     # write the netlist from the same parameters
-    fingers = 2 * units
-    lines = [
-        mosfet("MA", "DA", "GA", "S", "B", device, width * fingers, length, fingers),
-        mosfet("MB", "DB", "GB", "S", "B", device, width * fingers, length, fingers),
-    ]
+    lines = []
+    for side in sides:
+        fingers = 2 * "".join(orders).count(side)
+        gate = "GA" if side == "A" else "GB"
+        lines.append(mosfet(f"M{side}", f"D{side}", gate, "S", "B", device, width * fingers, length, fingers))
     dummies = 2 * len(orders)
     lines += [mosfet(f"MD{k + 1}", "S", "B", "S", "B", device, width, length, 1) for k in range(dummies)]
     title = f"{device} pair W={width / 1000:g} L={length / 1000:g} {units} units per side {pattern}, written by gunlay"
-    return Cell(name, drawing, subcircuit(name, PORTS, lines, title))
+    return Cell(name, drawing, subcircuit(name, pins + ["B"], lines, title))

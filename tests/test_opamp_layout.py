@@ -36,7 +36,7 @@ def test_every_schematic_device_is_drawn_at_its_size(built):
     top = {line.split()[0][1:]: line.split() for line in subcircuit_lines(built.netlist, "opamp")}
     checked = 0
     for name, (model, nodes, width, length, count) in schematic.items():
-        if name in opamp_layout.PAIR or name in opamp_layout.COMPENSATION or name == "XM1D":
+        if name in opamp_layout.GROUPED:
             continue
         words = top[name]
         cell = words[-1]
@@ -45,7 +45,7 @@ def test_every_schematic_device_is_drawn_at_its_size(built):
         assert f"W={width * count:g} " in device and f"L={length:g} " in device and f"nf={count}" in device, device
         checked += 1
     report(f"{checked} transistors drawn at the schematic's W, L and m, on its nets")
-    assert checked == len(schematic) - 5
+    assert checked == len(schematic) - len(opamp_layout.GROUPED)
 
 
 def test_pair_and_capacitors_follow_the_schematic(built):
@@ -53,9 +53,11 @@ def test_pair_and_capacitors_follow_the_schematic(built):
     top = {line.split()[0][1:]: line.split() for line in subcircuit_lines(built.netlist, "opamp")}
     pair = top["PAIR"]
     assert pair[1:7] == ["YN", "YP", "XP", "XN", "TAIL", "VSS"]
+    assert top["SENSE1"][1:8] == ["VCM", "YP", "YN", "XP", "VBL", "TC1", "VSS"]
+    assert top["SENSE2"][1:8] == ["VCM", "YP", "YN", "XN", "VBL", "TC2", "VSS"]
     array = top["CC"]
     units = sum(1 for line in subcircuit_lines(built.netlist, array[-1]) if line.split()[1:3] == ["CCA_T", "CCA_B"])
-    report(f"pair on YN YP XP XN TAIL, {units} units of CCA in the array")
+    report(f"pair on YN YP XP XN TAIL, sense pairs on TC1 and TC2, {units} units of CCA in the array")
     assert units == schematic["XCCA"][4]
     assert array[1:6] == ["SN", "OUTN", "SP", "OUTP", "VSS"]
 
@@ -67,7 +69,8 @@ def test_matching_checks_pass_on_the_written_layout(built, tmp_path):
                               capture_output=True, text=True, timeout=300)
     report(finished.stdout.strip().split("\n")[-1])
     assert finished.returncode == 0, finished.stdout + finished.stderr
-    assert "pair" in finished.stdout and "caps" in finished.stdout
+    for group in ("input_pair", "sense_pair_1", "sense_pair_2", "caps"):
+        assert f"PASS dummies: {path} {group}" in finished.stdout, group
 
 
 def test_backends_draw_the_same_op_amp(tmp_path):

@@ -84,3 +84,18 @@ def test_bad_parameter_names_itself(change, parameter):
     print(f"bad parameter {parameter} = {change[parameter]!r}", flush=True)
     with pytest.raises(LayoutError, match=rf"^{re.escape(parameter)}: "):
         pair(**parameters, backend=GdstkBackend())
+
+
+def test_split_pair_shares_the_second_gate_between_two_drains():
+    cell = pair("nfet_01v8", 0.5, 4, units=2, pattern="ABCA", backend=GdstkBackend())
+    lines = [line.split() for line in cell.netlist.split("\n") if line.startswith("XM") and not line.startswith("XMD")]
+    print(f"{cell.name}: {[line[:5] for line in lines]}", flush=True)
+    assert [line[:5] for line in lines] == [["XMA", "DA", "GA", "S", "B"], ["XMB", "DB", "GB", "S", "B"],
+                                            ["XMC", "DC", "GB", "S", "B"]]
+    assert [line[6] for line in lines] == ["W=2", "W=1", "W=1"]
+    assert sorted(cell.drawing.ports) == ["B", "DA", "DB", "DC", "GA", "GB", "S"]
+
+
+def test_split_pair_needs_an_even_unit_count():
+    with pytest.raises(LayoutError, match="^units: "):
+        pair("nfet_01v8", 0.5, 4, units=3, pattern="ABCA", backend=GdstkBackend())

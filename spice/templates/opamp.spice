@@ -43,15 +43,17 @@ XM2B OUTP YP VSS VSS sky130_fd_pr__nfet_01v8 W={output_w} L={output_l} nf=1 m={o
 XM6A OUTN VBP2 VDD VDD sky130_fd_pr__pfet_01v8 W={output_load_w} L={output_load_l} nf=1 m={output_load_m}
 XM6B OUTP VBP2 VDD VDD sky130_fd_pr__pfet_01v8 W={output_load_w} L={output_load_l} nf=1 m={output_load_m}
 
-* common-mode feedback sensing XP and XN against VBL
+* common-mode feedback sensing XP and XN against VBL, each pair with its two end dummies
 XMCT1 TC1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W={bias_w} L={bias_l} nf=1 m=1
 XMCT2 TC2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W={bias_w} L={bias_l} nf=1 m=1
-XMC1 VCM XP TC1 VSS sky130_fd_pr__nfet_01v8 W={sense_w} L={sense_l} nf=1 m=2
-XMC2 YP VBL TC1 VSS sky130_fd_pr__nfet_01v8 W={sense_w} L={sense_l} nf=1 m=1
-XMC3 YN VBL TC1 VSS sky130_fd_pr__nfet_01v8 W={sense_w} L={sense_l} nf=1 m=1
-XMC4 VCM XN TC2 VSS sky130_fd_pr__nfet_01v8 W={sense_w} L={sense_l} nf=1 m=2
-XMC5 YP VBL TC2 VSS sky130_fd_pr__nfet_01v8 W={sense_w} L={sense_l} nf=1 m=1
-XMC6 YN VBL TC2 VSS sky130_fd_pr__nfet_01v8 W={sense_w} L={sense_l} nf=1 m=1
+XMC1 VCM XP TC1 VSS sky130_fd_pr__nfet_01v8 W={sense_finger} L={sense_l} nf=1 m=4
+XMC2 YP VBL TC1 VSS sky130_fd_pr__nfet_01v8 W={sense_finger} L={sense_l} nf=1 m=2
+XMC3 YN VBL TC1 VSS sky130_fd_pr__nfet_01v8 W={sense_finger} L={sense_l} nf=1 m=2
+XMC4 VCM XN TC2 VSS sky130_fd_pr__nfet_01v8 W={sense_finger} L={sense_l} nf=1 m=4
+XMC5 YP VBL TC2 VSS sky130_fd_pr__nfet_01v8 W={sense_finger} L={sense_l} nf=1 m=2
+XMC6 YN VBL TC2 VSS sky130_fd_pr__nfet_01v8 W={sense_finger} L={sense_l} nf=1 m=2
+XMCD1 TC1 VSS TC1 VSS sky130_fd_pr__nfet_01v8 W={sense_finger} L={sense_l} nf=1 m=2
+XMCD2 TC2 VSS TC2 VSS sky130_fd_pr__nfet_01v8 W={sense_finger} L={sense_l} nf=1 m=2
 XMCE QC VCM VDD VDD sky130_fd_pr__pfet_01v8 W={control_w} L={control_l} nf=1 m={control_diode_m}
 XMCD VCM VCP QC VDD sky130_fd_pr__pfet_01v8 W={cascode_w} L={cascode_l} nf=1 m=1
 

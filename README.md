@@ -47,7 +47,7 @@ but the configuration is not signed off.
 | Primitive | Function | Parameters | Netlist |
 |---|---|---|---|
 | Multi-finger transistor | `gunlay.transistor` | `device` (nfet_01v8 or pfet_01v8), `w` per finger and `l` in um, `fingers`, `gate_contacts` (bottom or both) | One device with the total W and nf |
-| Common-centroid differential pair | `gunlay.pair` | `device`, `w` per finger, `l`, `units` per side (even), `pattern` (`ABBA` in one row, or `ABBA/BAAB` in two rows) | MA and MB, and one shorted dummy at each end of every row |
+| Common-centroid differential pair | `gunlay.pair` | `device`, `w` per finger, `l`, `units` per side (even), `pattern` (`ABBA` in one row, `ABBA/BAAB` in two rows, or `ABCA` in one row), `group` (the marker's name) | MA and MB (and MC for `ABCA`), and one shorted dummy at each end of every row |
 | Cascoded current mirror | `gunlay.mirror` | `device`, `w` per finger, mirror `l`, `cascode_l`, `units` (input, output) | M1 and M2 (mirror), M3 and M4 (cascode), and two shorted dummies |
 | cap_mim_m3_1 unit array | `gunlay.mim_array` | unit `w` and `l` in um, `assignment` (rows of capacitor names, for example from `gunlay.mim.common_centroid`) | One cap_mim_m3_1 per unit, top plate first, dummies included |
 | Guard ring | `gunlay.guard_ring` | inner box in nm, `kind` (ptap or ntap), `width` | Wires only |
@@ -73,7 +73,11 @@ ports on met1.
 In the pair, a unit is two fingers around its drain, and neighbouring units share
 the tail S. Each row starts and ends with a dummy finger whose gate is tied to the
 ring and whose two terminals are on the tail. In the two-row pattern the second row
-swaps A and B, and met3 verticals at the sides join the rows.
+swaps A and B, and met3 verticals at the sides join the rows. In the pattern `ABCA`
+the second side is split into devices B and C, which share the gate GB but have their
+own drains DB and DC, so the units of A stand around them. The op-amp's CMFB uses it.
+Give each pair of one layout its own `group`, because the matching checks refuse two
+markers of one name.
 
 | Port | Pair | Mirror |
 |---|---|---|
@@ -257,14 +261,14 @@ fail.
 
 The first release of the plan is gunlay with its five primitives and four matching
 checks. `signoff run signoff/gunlay.toml --release` ends in `SIGNOFF PASS gunlay` on
-the commit that added composed cells. All 39 cells of `gunlay/library.py` pass DRC on
+the commit that laid out the op-amp. All 41 cells of `gunlay/library.py` pass DRC on
 both decks, LVS and extraction, the mirror row is met at all five corners, and both
 faults are caught.
 
 | Primitive | Cells | Sizes |
 |---|---|---|
 | Transistor | 16 | nfet and pfet from 0.42/0.15 in one finger to 5/1 in 16 fingers, with the 2/4 current source, the largest single finger (50/20) and 28.04/1 in 40 fingers at the latch-up reach |
-| Pair | 10 | nfet and pfet from 0.42/0.15 with 2 units per side to 80/1 per side in 8 fingers on one row and in 16 fingers on two rows |
+| Pair | 12 | nfet and pfet from 0.42/0.15 with 2 units per side to 80/1 per side in 8 fingers on one row and in 16 fingers on two rows, and the split ABCA pair of 0.5/4 fingers |
 | Mirror | 6 | nfet and pfet from 0.42/0.15 with a 0.15 um cascode to 2/4 with a 1 um cascode at 1:2 |
 | MIM array | 5 | 2 um units with two capacitors, 5 um units and 10 um units with the block's six, and two maps that keep each capacitor in one column |
 | Buffer | 2 | One inverter of 1/0.5 and 2/0.5, and the block's wordline driver, two inverters of 0.42/0.15 and 0.84/0.15 |
@@ -308,9 +312,9 @@ turn, in a row above. Each port runs straight on met2 to a met3 track of its net
 the channel beside its row. A met4 link near the net's own ports joins its tracks in
 different channels, and the capacitor array's nets link at the right end. The pair's
 ports leave its ring on met3, because its own buses are met2. The CMFB's nfets stand
-under its pfets, which keeps VCM and the CMFB tails short. The layout is 328.6 um by
-74.2 um, and both matching groups (the pair and the capacitor array) pass the
-matching checks.
+under its pfets, which keeps VCM and the CMFB tails short. The layout is 366.9 um by
+74.2 um, and its four matching groups (the input pair, the two sense pairs and the
+capacitor array) pass the matching checks.
 
 `python -m cim.opamp_layout --compare` runs the openloop, loop and noise benches on
 the schematic and on the netlist that `signoff extract` writes, at every corner, and
@@ -318,30 +322,33 @@ writes `doc/opamp_layout.rst`.
 
 | Corner | Gain (dB) | Least margin (deg) | Noise (nV/sqrt(Hz)) | Unity-gain frequency (MHz) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 78.02 / 78.02 | 73.90 / 64.74 | 19.09 / 19.47 | 49.9 / 49.2 |
-| ss, 1.62 V, 125 C | 76.11 / 76.11 | 76.17 / 67.66 | 22.86 / 23.27 | 36.4 / 36.0 |
-| ff, 1.98 V, -40 C | 78.50 / 78.50 | 69.99 / 60.15 | 17.03 / 17.41 | 64.8 / 63.8 |
-| sf, 1.62 V, -40 C | 78.32 / 78.32 | 69.93 / 62.62 | 16.50 / 16.83 | 56.9 / 56.1 |
-| fs, 1.62 V, -40 C | 78.52 / 78.52 | 71.61 / 61.28 | 16.58 / 16.91 | 55.9 / 55.2 |
+| tt, 1.8 V, 27 C | 77.96 / 77.96 | 74.69 / 64.42 | 19.08 / 19.54 | 49.9 / 49.2 |
+| ss, 1.62 V, 125 C | 76.05 / 76.05 | 77.04 / 67.72 | 22.84 / 23.34 | 36.4 / 36.0 |
+| ff, 1.98 V, -40 C | 78.45 / 78.45 | 70.35 / 59.00 | 17.03 / 17.49 | 64.8 / 63.7 |
+| sf, 1.62 V, -40 C | 78.26 / 78.26 | 70.16 / 62.01 | 16.50 / 16.90 | 56.9 / 56.0 |
+| fs, 1.62 V, -40 C | 78.46 / 78.46 | 71.97 / 60.21 | 16.57 / 16.97 | 55.9 / 55.1 |
 | Limit | at least 60 | at least 55 | at most 25 | |
 
 Each cell gives the schematic's figure, then the extracted one.
 
 The least margin is the common-mode loop's in reset in every case. Layout parasitics
-cost that loop 7 to 10 degrees. The first layout ran every track to links at the
+cost that loop 8 to 12 degrees. The first layout ran every track to links at the
 right end of the rows and gave 37.5 to 46.4 degrees after extraction, with 112 fF of
 wiring on VCM and 76 fF on a CMFB tail. Links near each net's ports and the CMFB's
 devices grouped under one another gave 50.0 to 58.4 degrees. A run on that
 extracted netlist with capacitors removed node by node put about 6 degrees on the
 wiring of VCM and the CMFB tails and about 6 on TAIL and the bias lines. The sizing
-code now adds two compensation units to the hand analysis's seven, which gives 60.2
-degrees or more at every corner after extraction. The unity-gain frequency falls by
+code now adds two compensation units to the hand analysis's seven, which gave 60.2
+degrees or more at every corner after extraction. Drawing the CMFB's sense pairs as
+matched rows then lengthened VCM and the CMFB tails again, and the least margin is
+59.0 degrees (ff). The unity-gain frequency falls by
 about a fifth, and the sizing study still meets the reset, settling and cascode
 current budgets (doc/sizing.rst).
 
-The CMFB's sense devices are single transistors, not a matched group, because each
-half of a sense pair drives two drains (YP and YN) that the pair primitive cannot
-give.
+Each CMFB sense pair is a matched group too, one `ABCA` row of 0.5/4 fingers with
+the XP or XN side around the two VBL halves that feed YP and YN. The schematic draws
+the sense devices as 0.5 um fingers for it, and holds the two end dummies of each
+row.
 
 ### Sizing
 
@@ -385,11 +392,11 @@ commit that laid out the op-amp:
 
 | Corner | Open-loop gain (dB) | Phase margin (deg) | Noise at 1 MHz (nV/sqrt(Hz)) |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 78.0 | 64.7 | 19.5 |
-| ss, 1.62 V, 125 C | 76.1 | 67.7 | 23.3 |
-| ff, 1.98 V, -40 C | 78.5 | 60.2 | 17.4 |
-| sf, 1.62 V, -40 C | 78.3 | 62.6 | 16.8 |
-| fs, 1.62 V, -40 C | 78.5 | 61.3 | 16.9 |
+| tt, 1.8 V, 27 C | 78.0 | 64.4 | 19.5 |
+| ss, 1.62 V, 125 C | 76.0 | 67.7 | 23.3 |
+| ff, 1.98 V, -40 C | 78.4 | 59.0 | 17.5 |
+| sf, 1.62 V, -40 C | 78.3 | 62.0 | 16.9 |
+| fs, 1.62 V, -40 C | 78.5 | 60.2 | 17.0 |
 | Limit | at least 60 | at least 55 | at most 25 |
 
 The least phase margin is the common-mode loop's in reset. In the run of `make sizing`
@@ -509,23 +516,25 @@ grew from 7 to 9 units after extraction.
 
 | Corner | INL (step) | Settling (ns) | Cell step (mV) | Supply (uA) | VCELL step (mV) | VCELL memory (step) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.095 | 11.0 | 25.5 | 272.9 | 7.5 | 0.013 |
-| ss, 1.62 V, 125 C | 0.099 | 20.7 | 22.4 | | 9.1 | 0.019 |
-| ff, 1.98 V, -40 C | 0.091 | 5.3 | 29.6 | | 6.5 | 0.008 |
-| sf, 1.62 V, -40 C | 0.098 | 9.5 | 23.7 | | 6.6 | 0.004 |
-| fs, 1.62 V, -40 C | 0.096 | 8.1 | 23.5 | | 6.3 | 0.023 |
+| tt, 1.8 V, 27 C | 0.095 | 12.2 | 25.5 | 273.0 | 7.5 | 0.008 |
+| ss, 1.62 V, 125 C | 0.111 | 23.3 | 22.4 | | 9.1 | 0.006 |
+| ff, 1.98 V, -40 C | 0.097 | 5.7 | 29.6 | | 6.4 | 0.009 |
+| sf, 1.62 V, -40 C | 0.094 | 10.4 | 23.7 | | 6.5 | 0.002 |
+| fs, 1.62 V, -40 C | 0.096 | 8.5 | 23.5 | | 6.3 | 0.009 |
 | Limit | at most 0.5 | at most 50 | 18 to 32 | at most 300 | | |
 
-Over the 20 mismatch samples at tt the worst-set INL runs from 0.181 to 0.330 step,
-the worst in sample 9, against 0.5. The supply row applies at tt only.
+Over the 20 mismatch samples at tt the worst-set INL runs from 0.171 to 0.296 step,
+the worst in sample 12, against 0.5. The supply row applies at tt only.
 
-Both compensation faults are caught. The op-amp's layout takes its capacitor units
-from the schematic, so in the patched copy the layout shrinks too. With both Cc cut to
-a quarter, the loop bench reads -23.1 to -10.4 degrees on the extracted op-amp. On
-the block's schematic the common-mode loop rings through the hold phase at sf and fs,
-and settle_ns reads 51.0 ns at sf, just past the 50 ns limit, and 39.7 ns at fs. At
-tt, ss and ff it reads 4.2 to 8.9 ns, so the settling fault is caught at one corner
-only.
+The phase-margin fault is caught and the settling fault is not. The op-amp's layout
+takes its capacitor units from the schematic, so in the patched copy the layout
+shrinks too. With both Cc cut to a quarter, the loop bench reads -23.6 to -10.2
+degrees on the extracted op-amp. On the block's schematic the common-mode loop rings
+after the sample edge at sf and fs but dies out within the hold phase, and settle_ns
+reads 31.1 ns at sf, 31.7 ns at fs and 4.9 to 9.0 ns elsewhere, against 50. Before
+the sense pairs were drawn as matched rows the same fault read 51.0 ns at sf and was
+caught there. The miss stands in `signoff/pending` with these figures, and the
+design is not changed to catch it.
 
 ### Second calculations
 
@@ -535,42 +544,42 @@ runs the same comparisons.
 
 | Figure | Block | Second calculation | Ratio | Bounds |
 |---|---|---|---|---|
-| Cell step | 25.52 mV | 24.26 mV, from the stacks' 1.0024 uA at the operating point over 50 ns on Cf's ten 206.6 fF units | 0.951 | 0.9 to 1.1 |
-| Settling of code 16 | 10.82 ns | 10.99 ns, from the sizing study's conversion of the op-amp with an ideal cell current and ideal gate drives | 1.015 | 0.67 to 1.5 |
-| Supply at code 16 | 263.2 uA | 270.0 uA, the designed branch currents plus the column's mean | 1.026 | 0.9 to 1.1 |
+| Cell step | 25.53 mV | 24.26 mV, from the stacks' 1.0024 uA at the operating point over 50 ns on Cf's ten 206.6 fF units | 0.950 | 0.9 to 1.1 |
+| Settling of code 16 | 12.07 ns | 12.45 ns, from the sizing study's conversion of the op-amp with an ideal cell current and ideal gate drives | 1.032 | 0.67 to 1.5 |
+| Supply at code 16 | 263.3 uA | 270.0 uA, the designed branch currents plus the column's mean | 1.025 | 0.9 to 1.1 |
 
-The first-order estimate from the loop bench's slower hold-phase crossing (13.2 MHz,
-the common-mode loop) and OUTP's 50.1 mV lag at the sample edge gives 16.50 ns, 1.52
+The first-order estimate from the loop bench's slower hold-phase crossing (12.6 MHz,
+the common-mode loop) and OUTP's 52.8 mV lag at the sample edge gives 18.00 ns, 1.49
 times the block's figure. The common-mode loop gain falls by only about 15 dB per
 decade near its crossing, so one time constant does not describe it, and this
 estimate is printed but not held to a bound.
 
 ### Accuracy and CPU time
 
-`python -m cim.crosscheck --cpu` measured one full transfer run at tt at 180.7 CPU
-seconds (79 conversions, 2.29 s each) and one mismatch sample at 81.9 s (35
-conversions, 2.34 s each). `python -m cim.crosscheck --accuracy` reruns the first nine
+`python -m cim.crosscheck --cpu` measured one full transfer run at tt at 195.8 CPU
+seconds (79 conversions, 2.48 s each) and one mismatch sample at 71.1 s (35
+conversions, 2.03 s each). `python -m cim.crosscheck --accuracy` reruns the first nine
 conversions with a tighter tolerance and with a 0.05 ns step.
 
 | Corner | Run of nine conversions | CPU s | Largest shift of a held code |
 |---|---|---|---|
-| tt | reltol 1e-4, 0.5 ns step (the bench's own) | 17.5 | |
-| tt | reltol 1e-5 | 25.5 | +0.048 mV (+0.0019 step), code 16 |
-| tt | 0.05 ns step | 116.8 | +0.363 mV (+0.0142 step), code 16 |
-| ff | reltol 1e-4, 0.5 ns step (the bench's own) | 27.8 | |
-| ff | reltol 1e-5 | 30.0 | +0.513 mV (+0.0173 step), code 16 |
-| ff | 0.05 ns step | 92.6 | -0.187 mV (-0.0063 step), code 3 |
+| tt | reltol 1e-4, 0.5 ns step (the bench's own) | 24.7 | |
+| tt | reltol 1e-5 | 43.0 | -0.278 mV (-0.0109 step), code 16 |
+| tt | 0.05 ns step | 109.4 | +0.100 mV (+0.0039 step), code 5 |
+| ff | reltol 1e-4, 0.5 ns step (the bench's own) | 17.7 | |
+| ff | reltol 1e-5 | 24.5 | +0.288 mV (+0.0097 step), code 16 |
+| ff | 0.05 ns step | 129.6 | -0.223 mV (-0.0075 step), code 16 |
 
-Codes 1 to 5 move by at most 0.19 mV in these runs. The shifts grow with the code,
+Codes 1 to 5 move by at most 0.11 mV in these runs. The shifts grow with the code,
 so the endpoint fit of the INL removes most of them.
 
-One `signoff run signoff/cim_column.toml` on 8 cores took 389 s for the rows and 363 s
+One `signoff run signoff/cim_column.toml` on 8 cores took 355 s for the rows and 462 s
 for the two faults. It holds 395 conversions at the corners, 700 in the mismatch
 samples and 395 more in the settling fault, about 1,500 in all, or about 3,500 CPU
 seconds. The extracted block will cost more per conversion. If it costs k times the
-schematic, the block's sign-off takes about 12.5 k minutes, and CI also holds the
+schematic, the block's sign-off takes about 13.6 k minutes, and CI also holds the
 library's sign-off, the tests and the sizing check, about 12 minutes today. Within
-CI's 60 minutes that leaves room for k up to about 3.8 before the pattern, startup
+CI's 60 minutes that leaves room for k up to about 3.5 before the pattern, startup
 and trnoise benches are added. When conversions must be cut, the history cases go
 first, which saves 27 of the 79 conversions at each corner. The single cells and the
 worst-set method stay.
@@ -578,10 +587,11 @@ worst-set method stay.
 ### What the block's schematic leaves open
 
 - No cell of the block has a layout, so every row stays pending until extraction.
-- The VCELL memory reads 0.004 to 0.023 step over the corners and misses the plan's
-  budget of 0.02 step at fs. There, code 16 after idle conversions reads 0.54 mV
-  above code 16 after a run of code 16, while VCELL sits 0.08 mV lower after the run
-  and the code-16 conversions of the run agree within 0.12 mV.
+- The VCELL memory reads 0.002 to 0.009 step in this run, under the plan's 0.02
+  step. Runs of the same bench before the op-amp's last changes read up to 0.037
+  step at ff, where identical code-16 conversions of one run differed by up to
+  0.95 mV, and 0.023 step at fs. The figure moves by about 0.02 step between runs,
+  which is the size of the 0.5 ns step's error on code 16 (Accuracy and CPU time).
 - The mismatch samples draw one mismatch value for each device written with m, so the
   bias copies and the VCELL replica move the cell step of a sample. The worst-set INL does not depend on that gain.
 - Before READY, each booster draws 10 to 40 uA from VBL through the two devices
