@@ -224,11 +224,9 @@ def build(backend=None, schematic_file=SCHEMATIC):
     if middle_high.far() < middle_low.far() + CHANNEL_MARGIN:
         raise LayoutError("rows: the drain channels of the two rows overlap")
 
-    # Run each stub straight to its track on met2. The pair's stubs start on met3 until they
-    # leave its ring, because its own buses are met2.
+    # Run each stub straight to its track on met2. A matched group's stubs start on met3 until
+    # they leave its ring, because its own buses are met2.
     extents = {}
-    # keep the links off every matched group, whose diffusion no met2 or higher may cross
-    groups = [nmos[group].transform_box(nmos[group].cell.drawing.extent(["tap"])) for group in MATCHED]
     for port, net, channel in stubs:
         y = channel.track(net)
         group = port.name.split(".")[0]
@@ -253,12 +251,13 @@ def build(backend=None, schematic_file=SCHEMATIC):
                 composition.route(previous.port("B"), instance.port("B"), "met1", body, bend="vertical")
             previous = instance
 
-    # link each net's tracks in different channels with a met4 vertical right of the rows
+    # Link each net's tracks in different channels with a met4 vertical near the middle of its
+    # own stubs, so that its tracks stay short. The links keep off every matched group, whose
+    # diffusion no met2 or higher may cross, and the capacitor array's nets link right of the rows.
     channels = {channel.name: channel for channel in (below, middle_low, middle_high, above)}
-    # Link each net's tracks near the middle of its own stubs, clear of the pair and of the other
-    # links, so that its tracks stay short. The capacitor array's nets link right of the rows.
+    groups = [nmos[group].transform_box(nmos[group].cell.drawing.extent(["tap"])) for group in MATCHED]
     right = max(nmos_box[2], pmos_box[2]) + 2 * CHANNEL_MARGIN
-    array_nets = set(drawn["CC"][1].values())
+    array_nets = list(dict.fromkeys(drawn["CC"][1].values()))
     positions = {}
     for port, net, _ in stubs:
         positions.setdefault(net, []).append(port.x)
@@ -326,7 +325,7 @@ def net_capacitance(path, nets):
     totals = {net: 0.0 for net in nets}
     found = 0
     for line in Path(path).read_text().split("\n"):
-        if not line[:1] in ("C", "c"):
+        if line[:1] not in ("C", "c"):
             continue
         words = line.split()
         try:

@@ -117,3 +117,16 @@ def test_net_capacitance_fails_on_a_missing_or_garbled_capacitor(tmp_path, text)
     path.write_text(text)
     with pytest.raises(LayoutError, match="^extraction: "):
         opamp_layout.net_capacitance(path, ["XP"])
+
+
+def test_layout_does_not_depend_on_the_hash_seed(tmp_path):
+    paths = []
+    for seed in ("1", "2"):
+        out = tmp_path / seed
+        environment = {"PYTHONHASHSEED": seed, "PATH": "/usr/bin:/bin"}
+        finished = subprocess.run([sys.executable, "-m", "cim.opamp_layout", str(out)], cwd=ROOT, env=environment,
+                                  capture_output=True, text=True, timeout=300)
+        assert finished.returncode == 0, finished.stderr
+        paths.append(out / "gds" / "opamp.gds")
+    report("two processes with different hash seeds draw the same op-amp")
+    assert xor_differences(*paths) == {}
