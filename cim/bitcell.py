@@ -413,12 +413,7 @@ def simulate(job):
 
 def study(folder, corners=None, sizes=SIZES):
     """Run the chosen corners, every corner by default, and return the figures of each by name."""
-    chosen = spice.corners()
-    if corners is not None:
-        chosen = [entry for entry in chosen if entry["name"] in corners]
-        missing = set(corners) - {entry["name"] for entry in chosen}
-        if missing:
-            raise spice.SimulationError(f"no corner named {sorted(missing)}")
+    chosen = spice.select(corners)
     jobs = [(entry, sizes, Path(folder) / entry["name"]) for entry in chosen]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         done = list(pool.map(simulate, jobs))

@@ -33,6 +33,20 @@ def corners(limits=LIMITS):
     return [dict(corner) for corner in found]
 
 
+def select(names=None, limits=LIMITS):
+    """Return the specification's corners, or those named, in the specification's order."""
+    chosen = corners(limits)
+    if names is None:
+        return chosen
+    found = [entry for entry in chosen if entry["name"] in names]
+    missing = set(names) - {entry["name"] for entry in found}
+    if missing:
+        raise SimulationError(f"no corner named {sorted(missing)}")
+    if not found:
+        raise SimulationError("no corner is named")
+    return found
+
+
 def corner(name, limits=LIMITS):
     """Return one corner of the specification by name."""
     for entry in corners(limits):

@@ -561,13 +561,7 @@ def corner_study(corner, folder, sizes=SIZES):
 def study(folder, corners=None, sizes=SIZES):
     """Return {corner name: figures} for the named corners (all five by default), two ngspice runs at a time."""
     folder = Path(folder)
-    entries = spice.corners()
-    if corners is not None:
-        names = [entry["name"] for entry in entries]
-        missing = [name for name in corners if name not in names]
-        if missing:
-            raise spice.SimulationError(f"no corners named {missing}")
-        entries = [entry for entry in entries if entry["name"] in corners]
+    entries = spice.select(corners)
 
     # run one corner in this process and more in two workers, each counting its own ngspice's CPU time
     if len(entries) == 1:

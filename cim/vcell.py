@@ -346,12 +346,7 @@ def study(folder, corners=None, samples=20, sizes=SIZES):
     (cells in index order, worst sample) and sigma_percent (cell current mismatch over every sample).
     """
     folder = Path(folder)
-    chosen = spice.corners()
-    if corners is not None:
-        chosen = [entry for entry in chosen if entry["name"] in corners]
-        missing = set(corners) - {entry["name"] for entry in chosen}
-        if missing:
-            raise spice.SimulationError(f"no corner named {sorted(missing)}")
+    chosen = spice.select(corners)
 
     # run the corners without mismatch, then the seeded samples at tt
     jobs = [(entry, None, sizes, folder / entry["name"]) for entry in chosen]
