@@ -256,6 +256,20 @@ def booster_nets(text, cell, group, ready="vdd"):
     return nets
 
 
+def measure_nodes(control, text, cell, group, times, ready="vdd"):
+    """Measure every node of one booster but ground at each (state, time)."""
+    for node, net in booster_nets(text, cell, group, ready).items():
+        for state, time in times:
+            if net != "0":
+                control.measure(f"node_{group}_{state}_{node}", f"find v({net}) at={time:.4e}")
+
+
+def read_nodes(output, text, cell, group, state, ready="vdd"):
+    """Return {node: volts} of one booster in one state, ground at 0 V, failing on a missing figure."""
+    return {node: 0.0 if net == "0" else spice.figure(output, f"node_{group}_{state}_{node}")
+            for node, net in booster_nets(text, cell, group, ready).items()}
+
+
 def booster_deck(corner, sizes=SIZES):
     """Return the booster run: the three switch groups over two conversions, and two supply copies."""
     text = booster_netlist(sizes)
@@ -293,10 +307,7 @@ def booster_deck(corner, sizes=SIZES):
                         f"integ i(vvbl_{group}) from={start - 3e-9:.4e} to={start + PERIOD - 3e-9:.4e}")
 
         # read every node but ground in the steady on and off states
-        for node, net in booster_nets(text, cell, group).items():
-            for state, time in (("on", start + off - 2e-9), ("off", start + PERIOD - 2e-9)):
-                if net != "0":
-                    control.measure(f"node_{group}_{state}_{node}", f"find v({net}) at={time:.4e}")
+        measure_nodes(control, text, cell, group, (("on", start + off - 2e-9), ("off", start + PERIOD - 2e-9)))
 
     # hold a copy with READY low, its switches at 0 V as at power-up
     on, off = GROUPS["virtual_ground"][2:]
@@ -311,10 +322,8 @@ def booster_deck(corner, sizes=SIZES):
                      f"W={sizes['virtual_ground_width']:g} L={length:g} nf=1")
     control.measure(f"level_{HOLD}", f"find v(gate_{HOLD}) at={start + off - 2e-9:.4e}")
     control.measure(f"current_{HOLD}", f"avg i(vvbl_{HOLD}) from={start:.4e} to={start + PERIOD:.4e}")
-    for node, net in booster_nets(text, "switch_booster", HOLD, "0").items():
-        for state, time in (("on", start + off - 2e-9), ("off", start + PERIOD - 2e-9)):
-            if net != "0":
-                control.measure(f"node_{HOLD}_{state}_{node}", f"find v({net}) at={time:.4e}")
+    measure_nodes(control, text, "switch_booster", HOLD,
+                  (("on", start + off - 2e-9), ("off", start + PERIOD - 2e-9)), ready="0")
 
     # time the fall of the SW_VG gate at the sample edge, 90 % to 10 % of the planned level
     planned = VBL + vdd - 0.1
@@ -360,8 +369,7 @@ def read_booster(output, corner, sizes=SIZES):
         # check the booster's devices in both steady states
         devices = cell_devices(text, cell)
         for state in ("on", "off"):
-            voltages = {node: 0.0 if net == "0" else spice.figure(output, f"node_{group}_{state}_{node}")
-                        for node, net in booster_nets(text, cell, group).items()}
+            voltages = read_nodes(output, text, cell, group, state)
             volts, device, first, second = worst_stress(devices, voltages)
             found[f"stress_v_{group}_{state}"] = volts
             found[f"stress_at_{group}_{state}"] = f"{device} {first}-{second}"
@@ -375,8 +383,7 @@ def read_booster(output, corner, sizes=SIZES):
     devices += [(f"xswitch_{HOLD}", ["GATE", "VSS"])]
     found["hold_stress_v"] = 0.0
     for state in ("on", "off"):
-        voltages = {node: 0.0 if net == "0" else spice.figure(output, f"node_{HOLD}_{state}_{node}")
-                    for node, net in booster_nets(text, "switch_booster", HOLD, "0").items()}
+        voltages = read_nodes(output, text, "switch_booster", HOLD, state, ready="0")
         found["hold_stress_v"] = max(found["hold_stress_v"], worst_stress(devices, voltages)[0])
 
     # take the settling time from the 50 % point of the enable edge
