@@ -19,6 +19,7 @@ $(VENV)/installed: pyproject.toml
 layouts: $(VENV)/installed
 	$(PY) -m gunlay.build build
 	$(PY) -m cim.opamp_layout build
+	$(PY) -m cim.column_layout build
 
 # check that the committed schematics hold the derived sizes and the bench its schedule
 netlists: $(VENV)/installed
