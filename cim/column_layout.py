@@ -190,7 +190,6 @@ class Plan:
             self.rail(self.ntap)[1] + rules.MET1_2_SPACE - self.rail(self.ptap)[0],
         ))
         self.bitcell_width = rules.snap(self.n_x[1] + rules.DIFFTAP_3_SPACE)
-        self.dummy_width = rules.snap(self.stack_x[1] + rules.DIFFTAP_3_SPACE)
 
     @staticmethod
     def middle_contact(low, high):
@@ -447,8 +446,15 @@ def dummy_stack(plan, stack_cell, backend=None):
     composition = Composition("dummy_stack", ["RBL_D", "VCELL", "VDD", "VSS"], backend=backend)
     composition.place(stack_cell, "STACK", {"RBL": "RBL_D", "RWL": "VSS", "Q": "VSS", "VCELL": "VCELL", "VSS": "VSS"})
     drawing = composition.drawing
-    bands(drawing, plan, 0, plan.dummy_width)
+    bands(drawing, plan, 0, plan.bitcell_width)
     line = bitline_contact(drawing, plan, "RBL_D")
+
+    # Draw a met2 line on VSS where the bitcell has each write bitline, so that RBL_D has RBL's neighbours.
+    rail = plan.rail(plan.ptap)
+    for name in ("WBL", "WBLB"):
+        x = plan.columns[name]
+        drawing.rect("met2", (x - BITLINE_WIDTH // 2, 0, x + BITLINE_WIDTH // 2, plan.height))
+        contact_stack(drawing, x, (rail[0] + rail[1]) // 2, ["via"])
 
     # tie the data gate to the access gate's contact below the strip, and that contact to the p-tap band
     bridge = plan.rwl_contact
@@ -482,7 +488,7 @@ def column(plan, cell, dummy, backend=None):
                           0, row * height, rotation=180, mirror=True)
 
     # Give the first row the n-tap band of a row below it, and the last row the p-tap band of a row above.
-    left, right = -plan.dummy_width, plan.bitcell_width
+    left, right = -plan.bitcell_width, plan.bitcell_width
     bands(drawing, plan, left, right, ("ntap",), -height)
     bands(drawing, plan, left, right, ("ptap",), ROWS * height)
     bottom = plan.nwell_low - height
@@ -498,8 +504,8 @@ def column(plan, cell, dummy, backend=None):
 
     # strap VCELL, VSS and VDD on met2 across the dummy column, with a via on every track and rail
     straps = (("VCELL", 0, STRAP_WIDTHS["VCELL"], plan.track(plan.vcell_contact), range(ROWS)),
-              ("VSS", -plan.dummy_width // 3, STRAP_WIDTHS["VSS"], plan.rail(plan.ptap), range(ROWS + 1)),
-              ("VDD", -2 * plan.dummy_width // 3, STRAP_WIDTHS["VDD"], plan.rail(plan.ntap), range(-1, ROWS)))
+              ("VSS", -plan.bitcell_width // 3, STRAP_WIDTHS["VSS"], plan.rail(plan.ptap), range(ROWS + 1)),
+              ("VDD", -2 * plan.bitcell_width // 3, STRAP_WIDTHS["VDD"], plan.rail(plan.ntap), range(-1, ROWS)))
     for name, x, width, level, rows in straps:
         x -= x % rules.GRID
         half = width // 2
