@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGURATIONS := signoff/gunlay.toml signoff/cim_column.toml
 
-.PHONY: all layouts netlists tables sizing sizing-check test pytest check-matching signoff pending clean
+.PHONY: all layouts netlists tables sizing sizing-check bitline test pytest check-matching signoff pending clean
 
 all: layouts netlists
 
@@ -21,11 +21,12 @@ layouts: $(VENV)/installed
 	$(PY) -m cim.opamp_layout build
 	$(PY) -m cim.column_layout build
 
-# check that the committed schematics hold the derived sizes and the bench its schedule
+# check that the committed schematics hold the derived sizes and the benches their schedules
 netlists: $(VENV)/installed
 	$(PY) -m cim.sizing --check-netlist
 	$(PY) -m cim.schematics --check
 	$(PY) -m cim.stimulus --check
+	$(PY) -m cim.pattern --check
 
 # sweep the kit's devices into the tables that the sizing code reads
 tables: $(VENV)/installed
@@ -36,7 +37,12 @@ sizing: $(VENV)/installed
 	$(PY) -m cim.sizing --netlist
 	$(PY) -m cim.schematics
 	$(PY) -m cim.stimulus
+	$(PY) -m cim.pattern
 	$(PY) -m cim.sizing
+
+# extract the column and write its bitline capacitance and drain wiring into doc/column_layout.rst
+bitline: layouts
+	$(PY) -m cim.bitline
 
 # run the sizing study into build/, failing on any miss that signoff/pending does not hold
 sizing-check: $(VENV)/installed

@@ -1,0 +1,179 @@
+"""Pattern bench post script"""
+
+import argparse
+import math
+import os
+import statistics
+import sys
+from bisect import bisect_left
+from pathlib import Path
+
+from cim.pattern import conversions
+from cim.schedule import PERIOD_NS, stop_ns
+
+FILE = "pattern.txt"
+
+# columns after the time, in the order of the deck's wrdata line
+VECTORS = ("outp", "outn")
+
+# match of the first and last time to the schedule
+END_TOLERANCE_NS = 1.0
+
+# deviation from the expected code that makes a read wrong, in steps
+THRESHOLD_STEPS = 0.5
+
+
+class ReadbackError(RuntimeError):
+    """A pattern waveform that is missing, garbled or cannot be judged."""
+
+
+def read_wave(path):
+    """Read the deck's wrdata file into columns, with times in ns."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadbackError(f"{path} was not written")
+    columns = {name: [] for name in ("time",) + VECTORS}
+    times = columns["time"]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+
+        # parse one line of time and value pairs
+        if len(fields) != 2 * len(VECTORS):
+            raise ReadbackError(f"{path}:{number} holds {len(fields)} fields, not {2 * len(VECTORS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise ReadbackError(f"{path}:{number} is not all numbers") from error
+        if not all(math.isfinite(value) for value in values):
+            raise ReadbackError(f"{path}:{number} holds a value that is not finite")
+        if any(values[index] != values[0] for index in range(2, len(fields), 2)):
+            raise ReadbackError(f"{path}:{number} has time columns that disagree")
+
+        # keep the time in ns
+        time = values[0] * 1e9
+        if times and time <= times[-1]:
+            raise ReadbackError(f"{path}:{number} is at {time:.4f} ns, not after {times[-1]:.4f} ns")
+        times.append(time)
+        for index, name in enumerate(VECTORS):
+            columns[name].append(values[2 * index + 1])
+    if not times:
+        raise ReadbackError(f"{path} is empty")
+    return columns
+
+
+def check_length(wave, order):
+    """Raise ReadbackError unless the waveform starts at 0 and ends at the schedule's stop time."""
+    first, last = wave["time"][0], wave["time"][-1]
+    if abs(first) > END_TOLERANCE_NS:
+        raise ReadbackError(f"the transient starts at {first:.3f} ns, not at 0")
+    if abs(last - stop_ns(order)) > END_TOLERANCE_NS:
+        raise ReadbackError(f"the transient ends at {last:.3f} ns, not at {stop_ns(order)} ns")
+
+
+def value_at(times, values, time):
+    """Return a column's value at a time in ns, interpolated linearly."""
+    if not times[0] <= time <= times[-1]:
+        raise ReadbackError(f"{time:.3f} ns lies outside the transient")
+    index = bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def calibrate(codes, levels):
+    """Return (offset, gain): the median level of code 0, and the median level of code 1 less it.
+
+    Medians leave a few wrong reads out of the step, which a whole code of 16 would multiply by 16.
+    """
+    zeros = [level for code, level in zip(codes, levels) if code == 0]
+    ones = [level for code, level in zip(codes, levels) if code == 1]
+    if not zeros or not ones:
+        raise ReadbackError("the run holds no read of code 0 or of code 1 to size the step")
+    offset = statistics.median(zeros)
+    return offset, statistics.median(ones) - offset
+
+
+def cells_wrong(conversion, deviation):
+    """Return the cells that one read counts wrong, 0 when it lies within half a step."""
+    if abs(deviation) < THRESHOLD_STEPS:
+        return 0
+    if conversion.kind == "whole":
+        return max(1, round(abs(deviation)))
+    return 1
+
+
+def analyse(wave):
+    """Return the figures of a pattern waveform as a dict, and the diagnostic lines as a list."""
+    order = conversions()
+    check_length(wave, order)
+    difference = [p - n for p, n in zip(wave["outp"], wave["outn"])]
+    notes = [f"readback: run of {len(order)} conversions to {stop_ns(order)} ns"]
+
+    # take the held difference at the end of every conversion after the warm-up
+    judged = [(number, conversion) for number, conversion in enumerate(order) if conversion.kind != "warm"]
+    held = [value_at(wave["time"], difference, (number + 1) * PERIOD_NS) for number, _ in judged]
+
+    # size the step from the writes and single reads
+    basis = [(conversion.expected, level) for (_, conversion), level in zip(judged, held)
+             if conversion.kind in ("write", "single")]
+    offset, gain = calibrate([code for code, _ in basis], [level for _, level in basis])
+    if gain <= 0:
+        raise ReadbackError(f"the step is {gain * 1e3:.4f} mV, not positive")
+    notes.append(f"readback: offset {offset * 1e3:.3f} mV")
+
+    # judge every read against its expected code
+    errors = 0
+    worst = (-1.0, "", 0.0)
+    wrong = []
+    for (_, conversion), level in zip(judged, held):
+        if conversion.kind == "write":
+            continue
+        deviation = (level - offset) / gain - conversion.expected
+        if abs(deviation) > worst[0]:
+            worst = (abs(deviation), conversion.label, deviation)
+        cells = cells_wrong(conversion, deviation)
+        if cells:
+            errors += cells
+            wrong.append(f"readback: {conversion.label} is wrong by {deviation:+.3f} steps, "
+                         f"expected {conversion.expected}, {cells} cell{'s' if cells > 1 else ''}")
+    notes.append(f"readback: worst read {worst[1]} at {worst[2]:+.3f} steps")
+    notes += wrong
+    figures = {"errors": errors, "step_mv": gain * 1e3, "worst_steps": worst[0]}
+    return figures, notes
+
+
+def source(argument):
+    """Return the waveform file named on the command line, or the one in $SIGNOFF_DIR."""
+    if argument:
+        return Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ReadbackError("no file given and SIGNOFF_DIR is not set")
+    return Path(folder) / FILE
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cim.readback", description="Judge a pattern bench run.")
+    parser.add_argument("file", nargs="?", help=f"wrdata file, by default $SIGNOFF_DIR/{FILE}")
+    arguments = parser.parse_args(argv)
+
+    # analyse everything before printing any figure
+    try:
+        figures, notes = analyse(read_wave(source(arguments.file)))
+    except (ReadbackError, ValueError, OSError) as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+
+    # print the diagnostics, then the figures
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
