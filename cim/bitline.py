@@ -65,31 +65,12 @@ def base(node):
     return node.split("__")[0]
 
 
-def capacitors(text):
-    """Return [(node, node, F)] of the capacitor lines of a netlist, failing on one that cannot be read."""
-    found = []
-    for line in text.split("\n"):
-        if line[:1] not in ("C", "c"):
-            continue
-        words = line.split()
-        try:
-            value = float(words[3])
-        except (IndexError, ValueError) as error:
-            raise BitlineError(f"can't read the capacitor line {line!r}") from error
-        if not math.isfinite(value) or value < 0:
-            raise BitlineError(f"the capacitor line {line!r} holds no capacitance")
-        found.append((words[1], words[2], value))
-    if not found:
-        raise BitlineError("the netlist holds no capacitor")
-    return found
-
-
 def wiring(text, nets, exclude=()):
     """Return the wiring capacitance in F from every piece of the nets to nets other than those excluded."""
     inside = set(nets)
     outside = set(exclude) | inside
     total = 0.0
-    for first, second, value in capacitors(text):
+    for first, second, value in spice.capacitors(text):
         for near, far in ((first, second), (second, first)):
             if base(near) in inside and base(far) not in outside:
                 total += value
@@ -282,7 +263,7 @@ def row_wiring(text):
         own = [f"xcell{row}_xstack_inner", f"xcell{row}_xstack_tail"]
         row_nets = {f"RWL[{row}]", f"WWL[{row}]", f"xcell{row}_q", f"xcell{row}_qb"} | set(own)
         coupling = 0.0
-        for first, second, value in capacitors(text):
+        for first, second, value in spice.capacitors(text):
             if {base(first), base(second)} & {"RBL"} and {base(first), base(second)} & row_nets:
                 coupling += value
         rows.append({"inner": wiring(text, [own[0]]), "tail": wiring(text, [own[1]]), "rbl": coupling})

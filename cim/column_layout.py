@@ -411,6 +411,15 @@ def latch(drawing, plan):
     return lines, wwl
 
 
+def supply_pins(drawing, plan):
+    """Pin VCELL at the left end of its track, and VSS and VDD on their rails."""
+    vcell = plan.track(plan.vcell_contact)
+    drawing.pin("VCELL", "met1", (-LEFT_MARGIN, vcell[0], -LEFT_MARGIN + 2 * PAD_HALF_WIDTH, vcell[1]), "west")
+    for name, band in (("VSS", plan.ptap), ("VDD", plan.ntap)):
+        rail = plan.rail(band)
+        drawing.pin(name, "met1", (LEFT_MARGIN, rail[0], LEFT_MARGIN + 2 * PAD_HALF_WIDTH, rail[1]), "east")
+
+
 def bitcell(plan, stack_cell, backend=None):
     """Compose the bitcell from the read stack, the latch, the two tap bands and their rails."""
     composition = Composition("bitcell", BITCELL_PORTS, backend=backend)
@@ -432,11 +441,7 @@ def bitcell(plan, stack_cell, backend=None):
         drawing.pin(name, "met2", (line[0], 0, line[2], BITLINE_WIDTH), "south")
     for name, box in (("RWL", rwl), ("WWL", wwl)):
         drawing.pin(name, "met1", (box[2] - 2 * PAD_HALF_WIDTH, box[1], box[2], box[3]), "east")
-    vcell = plan.track(plan.vcell_contact)
-    drawing.pin("VCELL", "met1", (-LEFT_MARGIN, vcell[0], -LEFT_MARGIN + 2 * PAD_HALF_WIDTH, vcell[1]), "west")
-    for name, band in (("VSS", plan.ptap), ("VDD", plan.ntap)):
-        rail = plan.rail(band)
-        drawing.pin(name, "met1", (LEFT_MARGIN, rail[0], LEFT_MARGIN + 2 * PAD_HALF_WIDTH, rail[1]), "east")
+    supply_pins(drawing, plan)
     title = "Compute-in-memory bitcell, a 6T latch over its read stack, written by cim.column_layout"
     return composition.cell(title)
 
@@ -464,11 +469,7 @@ def dummy_stack(plan, stack_cell, backend=None):
 
     # pins
     drawing.pin("RBL_D", "met2", (line[0], 0, line[2], BITLINE_WIDTH), "south")
-    vcell = plan.track(plan.vcell_contact)
-    drawing.pin("VCELL", "met1", (-LEFT_MARGIN, vcell[0], -LEFT_MARGIN + 2 * PAD_HALF_WIDTH, vcell[1]), "west")
-    for name, band in (("VSS", plan.ptap), ("VDD", plan.ntap)):
-        rail = plan.rail(band)
-        drawing.pin(name, "met1", (LEFT_MARGIN, rail[0], LEFT_MARGIN + 2 * PAD_HALF_WIDTH, rail[1]), "east")
+    supply_pins(drawing, plan)
     title = "Dummy read stack with its data and access gates at VSS, written by cim.column_layout"
     return composition.cell(title)
 

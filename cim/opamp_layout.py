@@ -322,22 +322,17 @@ def build(backend=None, schematic_file=SCHEMATIC):
 
 def net_capacitance(path, nets):
     """Return {net: F} of the extracted capacitors that touch each net, failing on an unread line."""
+    from cim import spice
+
+    try:
+        found = spice.capacitors(Path(path).read_text())
+    except spice.SimulationError as error:
+        raise LayoutError(f"extraction: {error} in {path}") from error
     totals = {net: 0.0 for net in nets}
-    found = 0
-    for line in Path(path).read_text().split("\n"):
-        if line[:1] not in ("C", "c"):
-            continue
-        words = line.split()
-        try:
-            value = float(words[3])
-        except (IndexError, ValueError) as error:
-            raise LayoutError(f"extraction: can't read the capacitor line {line!r}") from error
-        found += 1
-        for net in words[1:3]:
+    for first, second, value in found:
+        for net in (first, second):
             if net in totals:
                 totals[net] += value
-    if not found:
-        raise LayoutError(f"extraction: {path} holds no capacitor")
     return totals
 
 

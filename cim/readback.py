@@ -1,13 +1,12 @@
 """Pattern bench post script"""
 
 import argparse
-import math
 import os
 import statistics
 import sys
-from bisect import bisect_left
 from pathlib import Path
 
+from cim import wrdata
 from cim.pattern import conversions
 from cim.schedule import PERIOD_NS, stop_ns
 
@@ -29,38 +28,7 @@ class ReadbackError(RuntimeError):
 
 def read_wave(path):
     """Read the deck's wrdata file into columns, with times in ns."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReadbackError(f"{path} was not written")
-    columns = {name: [] for name in ("time",) + VECTORS}
-    times = columns["time"]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-
-        # parse one line of time and value pairs
-        if len(fields) != 2 * len(VECTORS):
-            raise ReadbackError(f"{path}:{number} holds {len(fields)} fields, not {2 * len(VECTORS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise ReadbackError(f"{path}:{number} is not all numbers") from error
-        if not all(math.isfinite(value) for value in values):
-            raise ReadbackError(f"{path}:{number} holds a value that is not finite")
-        if any(values[index] != values[0] for index in range(2, len(fields), 2)):
-            raise ReadbackError(f"{path}:{number} has time columns that disagree")
-
-        # keep the time in ns
-        time = values[0] * 1e9
-        if times and time <= times[-1]:
-            raise ReadbackError(f"{path}:{number} is at {time:.4f} ns, not after {times[-1]:.4f} ns")
-        times.append(time)
-        for index, name in enumerate(VECTORS):
-            columns[name].append(values[2 * index + 1])
-    if not times:
-        raise ReadbackError(f"{path} is empty")
-    return columns
+    return wrdata.read_columns(path, VECTORS, ReadbackError)
 
 
 def check_length(wave, order):
@@ -74,13 +42,7 @@ def check_length(wave, order):
 
 def value_at(times, values, time):
     """Return a column's value at a time in ns, interpolated linearly."""
-    if not times[0] <= time <= times[-1]:
-        raise ReadbackError(f"{time:.3f} ns lies outside the transient")
-    index = bisect_left(times, time)
-    if times[index] == time:
-        return values[index]
-    fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return wrdata.value_at(times, values, time, ReadbackError)
 
 
 def calibrate(codes, levels):

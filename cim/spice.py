@@ -1,5 +1,6 @@
 """Corners and ngspice runs"""
 
+import math
 import os
 import re
 import subprocess
@@ -156,3 +157,22 @@ def figure(output, name):
     if value != value:
         raise SimulationError(f"{name} is not a number")
     return value
+
+
+def capacitors(text):
+    """Return [(node, node, F)] of the capacitor lines of a netlist, failing on one that cannot be read."""
+    found = []
+    for line in text.split("\n"):
+        if line[:1] not in ("C", "c"):
+            continue
+        words = line.split()
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError) as error:
+            raise SimulationError(f"can't read the capacitor line {line!r}") from error
+        if not math.isfinite(value) or value < 0:
+            raise SimulationError(f"the capacitor line {line!r} holds no capacitance")
+        found.append((words[1], words[2], value))
+    if not found:
+        raise SimulationError("the netlist holds no capacitor")
+    return found

@@ -4,6 +4,7 @@ import pytest
 
 from cim import bitline
 from cim.bitline import BitlineError
+from cim.spice import SimulationError
 
 
 def report(text):
@@ -67,7 +68,7 @@ def test_wiring_sums_every_piece_of_a_net():
     ("Rw0 RBL VSS 10\n", "holds no capacitor"),
 ])
 def test_bad_capacitors_fail(text, reason):
-    with pytest.raises(BitlineError, match=reason):
+    with pytest.raises(SimulationError, match=reason):
         bitline.wiring(text, ["RBL"])
 
 

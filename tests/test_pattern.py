@@ -309,22 +309,17 @@ def test_empty_file(tmp_path):
     assert_fails(tmp_path, "\n", "is empty")
 
 
-def test_garbled_number(tmp_path):
-    print("garbled number", flush=True)
+@pytest.mark.parametrize("line, field, text, message", [
+    (200, 3, "8.99e-0l", ":201 is not all numbers"),
+    (90, 1, "nan", ":91 holds a value that is not finite"),
+])
+def test_garbled_value(tmp_path, line, field, text, message):
+    print(f"{text} in line {line + 1}", flush=True)
     lines = waveform().splitlines()
-    fields = lines[200].split()
-    fields[3] = "8.99e-0l"
-    lines[200] = " ".join(fields)
-    assert_fails(tmp_path, "\n".join(lines), ":201 is not all numbers")
-
-
-def test_not_finite(tmp_path):
-    print("value that is not a number", flush=True)
-    lines = waveform().splitlines()
-    fields = lines[90].split()
-    fields[1] = "nan"
-    lines[90] = " ".join(fields)
-    assert_fails(tmp_path, "\n".join(lines), ":91 holds a value that is not finite")
+    fields = lines[line].split()
+    fields[field] = text
+    lines[line] = " ".join(fields)
+    assert_fails(tmp_path, "\n".join(lines), message)
 
 
 def test_wrong_field_count(tmp_path):
