@@ -6,7 +6,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from cim.schedule import CELLS, EDGE_NS, PERIOD_NS, RESET_END_NS, RWL_RISE_NS, stop_ns
-from cim.stimulus import MAXIMUM_STEP_NS, block, clocks, pulses, supplies, wordlines, wrap
+from cim.stimulus import block, clocks, pulses, supplies, wordlines, wrap
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pattern.sp"
@@ -22,6 +22,10 @@ PATTERNS = (
 # write conversions of each pattern, and the rows that each writes
 WRITES = 2
 ROWS_PER_WRITE = CELLS // WRITES
+
+# Run with a 2 ns maximum step, four times the transfer bench's. A read is judged against half a
+# step, and at tt this step moved every read by under 0.004 step and saved 37 % of the run.
+MAXIMUM_STEP_NS = 2
 
 # write slots inside Reset, in ns from the start of the conversion
 SLOT_START_NS = 2

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from cim import wrdata
 from cim.pattern import conversions
-from cim.schedule import PERIOD_NS, stop_ns
+from cim.schedule import CELLS, PERIOD_NS, stop_ns
 
 FILE = "pattern.txt"
 
@@ -45,17 +45,21 @@ def value_at(times, values, time):
     return wrdata.value_at(times, values, time, ReadbackError)
 
 
-def calibrate(codes, levels):
-    """Return (offset, gain): the median level of code 0, and the median level of code 1 less it.
+def calibrate(judged, held):
+    """Return (offset, step): the median level of code 0, and the step of code 16 less code 0 over 16.
 
-    Medians leave a few wrong reads out of the step, which a whole code of 16 would multiply by 16.
-    """
-    zeros = [level for code, level in zip(codes, levels) if code == 0]
-    ones = [level for code, level in zip(codes, levels) if code == 1]
-    if not zeros or not ones:
-        raise ReadbackError("the run holds no read of code 0 or of code 1 to size the step")
+    The offset is the median over the write conversions and the single reads of a 0, which a few
+    wrong reads cannot move. The step is the block's own, from the whole read of every weight 1,
+    so that the transfer's bow, which the INL row judges, stays out of every read's deviation."""
+    zeros = [level for conversion, level in zip(judged, held)
+             if conversion.kind in ("write", "single") and conversion.expected == 0]
+    full = [(conversion.expected, level) for conversion, level in zip(judged, held)
+            if conversion.kind == "whole" and conversion.expected == CELLS]
+    if not zeros or len(full) != 1:
+        raise ReadbackError("the run holds no read of code 0, or not one whole read of every weight 1")
     offset = statistics.median(zeros)
-    return offset, statistics.median(ones) - offset
+    code, level = full[0]
+    return offset, (level - offset) / code
 
 
 def cells_wrong(conversion, deviation):
@@ -78,10 +82,8 @@ def analyse(wave):
     judged = [(number, conversion) for number, conversion in enumerate(order) if conversion.kind != "warm"]
     held = [value_at(wave["time"], difference, (number + 1) * PERIOD_NS) for number, _ in judged]
 
-    # size the step from the writes and single reads
-    basis = [(conversion.expected, level) for (_, conversion), level in zip(judged, held)
-             if conversion.kind in ("write", "single")]
-    offset, gain = calibrate([code for code, _ in basis], [level for _, level in basis])
+    # size the step as the block defines it
+    offset, gain = calibrate([conversion for _, conversion in judged], held)
     if gain <= 0:
         raise ReadbackError(f"the step is {gain * 1e3:.4f} mV, not positive")
     notes.append(f"readback: offset {offset * 1e3:.3f} mV")

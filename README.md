@@ -384,7 +384,8 @@ conversion transient at tt, and checks the loop probe on a loop whose gain is kn
 `signoff/cim_column.toml` includes the locked limits in
 `signoff/cim_column.limits.toml`. It gives the op-amp its layout, so `signoff run`
 holds the extracted op-amp to the open-loop gain, phase margin and noise rows at all
-five corners. Every other cell is listed with `layout = ""`, and its rows stay open
+five corners. The bitcell and the column have their layouts too (Bitcell and column
+layout). Every other cell is listed with `layout = ""`, and the block's rows stay open
 in `signoff/pending` until the block is laid out, so the run ends in `SIGNOFF OPEN`.
 
 The extracted op-amp's figures from `signoff run signoff/cim_column.toml` on the
@@ -425,7 +426,8 @@ as SPICE subcircuits in `spice/`. Each is filled in from a template in
 `spice/templates/` by `python -m cim.schematics`, which takes the sizes from the
 sizing code (`cim/sizing.py`, `cim/switches.py`, `cim/vcell.py` and `cim/bitcell.py`),
 the way `cim/sizing.py` writes the op-amp. Every subcircuit holds nfet_01v8,
-pfet_01v8 and cap_mim_m3_1 devices only. No layout is drawn yet.
+pfet_01v8 and cap_mim_m3_1 devices only. The op-amp, the bitcell and the column are
+laid out, and the other cells are not yet.
 
 A conversion takes 200 ns. While RST is high, Cf is shorted and the op-amp holds both
 summing nodes, and so RBL and RBL_D, at VBL. From 70 to 120 ns the selected rows
@@ -479,6 +481,87 @@ opposite value, and finds the hold and write margins from DC sweeps.
 The disturbed cell moves by at most 40 uV. The bench drives the write bitlines from
 ideal sources and has no wiring, so these times are lower bounds until extraction.
 
+### Bitcell and column layout
+
+`python -m cim.column_layout`, which `make layouts` runs, draws the bitcell and the
+column from gunlay's own shapes under the kit's logic rules. It reads every size from
+`spice/stack.spice` and `spice/bitcell.spice`, and a size that the drawing cannot
+take, such as stack devices of different widths, raises `LayoutError`.
+
+The bitcell is one row of the column, 6.90 um wide at a row pitch of 4.93 um. From
+the bottom up it holds a p-tap band under the VSS rail, the VCELL and RWL tracks, the
+read stack, the latch's nfets, its pfets in an n-well, the WWL track, and an n-tap
+band under the VDD rail. Its wells and taps are all inside it. The read stack is one
+strip of diffusion with the current-source device at the VSS contact, then the access
+device, then the data device next to the RBL contact. The data device's gate is the
+gate line of the latch's QB inverter, which runs down from the latch onto the strip,
+so Q needs no wire of its own.
+
+| Port | Where |
+|---|---|
+| RBL, WBL, WBLB | met2 lines over the full height of the row |
+| RWL, WWL | met1 tracks across the row, pinned at its right end |
+| VCELL | met1 track across the read stack, pinned at its left end |
+| VSS, VDD | met1 rails over the tap bands |
+
+The dummy stack is the same read stack cell with its data and access gates tied to VSS
+below the strip. It carries a met2 line on VSS where the bitcell has WBL and WBLB, so
+that RBL_D has the neighbours of RBL.
+
+The column places the 16 bitcells one row pitch apart, every one the same cell with no
+turn or mirror, and beside each a dummy stack mirrored about the shared VSS contact,
+so that RBL_D lies where the mirror image of RBL would. An n-tap band below the first
+row and a p-tap band above the last give the end rows the neighbours that every other
+row has. Met2 straps across the dummy column join VCELL, VSS and VDD in every row. The
+column is 14.16 um by 81.08 um.
+
+| Port | Where |
+|---|---|
+| RBL, RBL_D, WBL, WBLB, VCELL, VSS, VDD | met2, at the bottom of the column |
+| RWL[k], WWL[k] | met1, at the right end of row k |
+
+`signoff/cim_column.toml` gives both cells their layouts, and the column is extracted
+with wire resistance. The read stack is not signed off alone, because it has no tap of
+its own.
+
+| Cell | Area (um2) | LVS |
+|---|---|---|
+| `bitcell` | 36.38 | 9 devices and 8 ports |
+| `column` | 1,148.1 | 192 devices and 39 ports |
+
+The areas are signoff's figures from the clean-clone CI run of 1c9d74d.
+
+### The column after extraction
+
+`make bitline` runs `python -m cim.bitline`, which extracts the column with
+`signoff extract`, drives RBL and then RBL_D at 1 MHz with both at VBL, and writes
+`doc/column_layout.rst`. The run that wrote it gave these figures at tt.
+
+| Bitline | Weights | Extracted (fF) | Schematic (fF) |
+|---|---|---|---|
+| RBL | all 0 | 19.29 | 2.60 |
+| RBL | all 1 | 32.38 | 13.36 |
+| RBL_D | either | 18.60 | 2.60 |
+
+The schematic has neither drain areas nor wiring, so the block's schematic puts only
+2.6 to 13.4 fF on each bitline, where the sizing study's benches place the plan's 28 fF
+and the extraction gives 17.8 to 32.7 fF over the five corners. The wiring alone is
+14.30 fF on RBL and 13.61 fF on RBL_D. A weight of 1 adds the stack's INNER node to RBL
+through the data device, which is why RBL varies with the stored pattern and RBL_D
+does not. Before the dummy stack had its lines on VSS, RBL_D carried 10.24 fF of
+wiring against 14.30 fF on RBL.
+
+The rows differ only in where they sit along the bitlines. The resistance from the RBL
+pin to a cell's drain runs from 240.3 Ohm in row 0 to 275.9 Ohm in row 15, most of it
+in the drain's contacts, and at code 16 every drain sits within 0.55 mV of the pin.
+Each stack's INNER and TAIL wiring and RBL's coupling to each row's own nets agree
+between the rows to 0.0001 fF.
+
+As a second calculation, the study adds the schematic's AC figure with the drawn drain
+and source areas of every stack device to the extracted netlist's wiring capacitors on
+the bitline. The sum lies within 0.9 % of the extracted AC figure in every case, and
+the study fails outside 2 %.
+
 ### Transfer bench
 
 `benches/transfer.sp` runs one transient of back-to-back conversions from the
@@ -507,10 +590,58 @@ and the supply current and prints these figures.
 settling case just past half a step, a common mode that rings under a clean
 difference and garbled or missing files.
 
+### Pattern bench
+
+`benches/pattern.sp` is the write-and-read pattern test, and `python -m cim.pattern`
+writes it from the schedule in `cim/pattern.py`. It runs 77 conversions of the
+transfer bench's timing on the whole block. The latches start with Q high, and after
+one warm-up conversion the bench writes and reads four patterns in turn: every weight
+0, every weight 1, a checkerboard with rows 0, 2, 4 and so on at 1, and its complement.
+Each pattern takes two conversions that write eight rows each, one row at a time
+inside Reset, then 16 conversions that each read one row alone, and one that reads
+every row at once. A write sets WBL and WBLB 1 ns before its row's WWL rises and holds
+WWL high for 5 ns, and the last write of a Reset ends at 60.5 ns.
+
+The bench runs with a 2 ns maximum time step, four times the transfer bench's, because
+it judges each read against half a step. In two runs of `signoff sim` on the block's
+schematic at tt made here, the 2 ns step took 304 s and the 0.5 ns step 487 s, and no
+read's code differed between them by more than 0.0033 step.
+
+signoff runs `python3 -m cim.readback` after each run. It takes the held difference at
+the end of every conversion. The offset is the median level of code 0, over the write
+conversions and the single reads of a 0, so that a few wrong reads cannot move it. The
+step is the block's own, the whole read of every weight 1 less the offset, over 16.
+The transfer's bow then stays out of every read's deviation, as it does in the INL
+row, which judges it. A step taken from the single reads would put 16 cells' bow on
+the whole read of code 16, which lay 0.34 and 0.37 step above 16 single steps at two
+corners in the first CI run of this bench. A read is wrong when it differs from the
+written pattern by half a step or more. A wrong single read counts one cell, and a
+wrong whole read counts its deviation rounded to whole steps, at least one. The script
+prints `errors`, which the write_read row holds to 0, `step_mv` and `worst_steps`, the
+largest deviation of any read.
+
+Because the all-ones whole read sets the step, it is never blamed itself, and a fault
+that moves it shifts the other reads. A stuck cell is always found by its single
+reads, but the count of wrong cells can then be short: with three cells stuck at 0
+the script counts 8 of the 12 wrong reads. `tests/test_pattern.py` keeps both cases
+as listed misses.
+
+`tests/test_pattern.py` checks the deck's sources against the schedule and holds the
+script to synthetic waveforms: a single read 0.49 and 0.51 step off, whole reads 2.4
+steps off at every code, two wrong reads in both orders, three stuck cells, a bowed
+transfer that reads right, a column stuck at 0, which cannot be judged, and missing,
+garbled or short files.
+
+A copy of the project whose row 5 takes its write wordline from WWL[6], an address
+fault, read `errors = 4` at tt on the block's schematic, with row 5 wrong in both
+checkerboards and both checkerboards' whole codes one step off. That run was made here
+once and is not a planted fault of the sign-off, because the write_read row fails on
+its extracted item until the block is laid out, so a fault there could catch nothing.
+
 ### Sign-off of the block's schematic
 
-`signoff/cim_column.toml` lists every cell but the op-amp with `layout = ""`, so the
-block's rows are judged on the schematic until the block is laid out. These figures come from `signoff run
+`cim_column` itself has no layout yet, so the block's rows are judged on its
+schematic until the block is laid out. These figures come from `signoff run
 signoff/cim_column.toml` on the commit that laid out the op-amp, whose compensation
 grew from 7 to 9 units after extraction.
 
@@ -586,7 +717,8 @@ worst-set method stay.
 
 ### What the block's schematic leaves open
 
-- No cell of the block has a layout, so every row stays pending until extraction.
+- Only the op-amp, the bitcell and the column have layouts. The block's rows stay
+  pending until the block is laid out and extracted.
 - The VCELL memory reads 0.002 to 0.009 step in this run, under the plan's 0.02
   step. Runs of the same bench before the op-amp's last changes read up to 0.037
   step at ff, where identical code-16 conversions of one run differed by up to
@@ -598,7 +730,11 @@ worst-set method stay.
   that pass VBL to its reference, against the device that holds the reference at
   VSS (doc/sizing.rst, Switches and boosters). The startup bench, which would show
   the power-up, is not written yet.
-- The pattern, kickback, startup, PSRR, trnoise and offset benches are not written.
+- The kickback, startup, PSRR, trnoise and offset benches are not written.
+- The block's schematic puts 2.6 to 13.4 fF on each bitline at tt, against 17.8 to
+  32.7 fF in the extracted column (The column after extraction). The transfer and
+  pattern benches therefore see less bitline than the layout will give them until the
+  block is extracted.
 
 ## Open items
 
