@@ -125,19 +125,8 @@ def drain_network(text, net, drains):
     The net's resistors form a network whose pin node is the net's own name. Entry (i, j) is the
     voltage at drain i for 1 A into drain j, with the pin held at 0 V, so the diagonal holds each
     drain's resistance to the pin."""
-    resistors = []
-    for line in text.split("\n"):
-        if line[:1] not in ("R", "r"):
-            continue
-        words = line.split()
-        try:
-            value = float(words[3])
-        except (IndexError, ValueError) as error:
-            raise BitlineError(f"can't read the resistor line {line!r}") from error
-        if base(words[1]) == net and base(words[2]) == net:
-            if not value > 0:
-                raise BitlineError(f"the resistor line {line!r} holds no resistance")
-            resistors.append((words[1], words[2], value))
+    resistors = [(first, second, value) for first, second, value in spice.elements(text, "R")
+                 if base(first) == net and base(second) == net]
 
     # number the nodes other than the pin
     nodes = sorted({node for first, second, _ in resistors for node in (first, second)} - {net})

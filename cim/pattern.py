@@ -1,12 +1,11 @@
 """Pattern bench deck"""
 
-import argparse
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 from cim.schedule import CELLS, EDGE_NS, PERIOD_NS, RESET_END_NS, RWL_RISE_NS, stop_ns
-from cim.stimulus import block, clocks, pulses, supplies, wordlines, wrap
+from cim.stimulus import block, clocks, publish, supplies, wordlines, wrap, write_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pattern.sp"
@@ -99,18 +98,7 @@ def writes(order):
             level = bit
     if level:
         bitline.append((rise, stop))
-    lines = [f"Vwwl{row} wwl{row} 0 {pulses(rows[row], stop)}" for row in range(CELLS)]
-    lines.append(f"Vwbl wbl 0 {pulses(bitline, stop)}")
-
-    # drive WBLB as the complement of WBL, high from the start
-    complement = []
-    last = 0
-    for start, end in bitline:
-        complement.append((last, start))
-        last = end
-    complement.append((last, stop))
-    lines.append(f"Vwblb wblb 0 {pulses([window for window in complement if window[1] > window[0]], stop, True)}")
-    return lines
+    return write_sources(rows, bitline, stop)
 
 
 def deck():
@@ -148,19 +136,7 @@ def deck():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--check", action="store_true", help="fail when benches/pattern.sp is stale")
-    arguments = parser.parse_args(argv)
-    text = deck()
-    if arguments.check:
-        if not DECK.is_file() or DECK.read_text() != text:
-            print("pattern: benches/pattern.sp is stale, run python -m cim.pattern", file=sys.stderr)
-            return 1
-        print("pattern: benches/pattern.sp matches the schedule", flush=True)
-        return 0
-    DECK.write_text(text)
-    print(f"pattern: wrote {DECK.relative_to(ROOT)}", flush=True)
-    return 0
+    return publish(argv, "pattern", DECK, deck(), "cim/pattern.py")
 
 
 if __name__ == "__main__":

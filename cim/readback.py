@@ -1,10 +1,7 @@
 """Pattern bench post script"""
 
-import argparse
-import os
 import statistics
 import sys
-from pathlib import Path
 
 from cim import wrdata
 from cim.pattern import conversions
@@ -109,34 +106,8 @@ def analyse(wave):
     return figures, notes
 
 
-def source(argument):
-    """Return the waveform file named on the command line, or the one in $SIGNOFF_DIR."""
-    if argument:
-        return Path(argument)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ReadbackError("no file given and SIGNOFF_DIR is not set")
-    return Path(folder) / FILE
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cim.readback", description="Judge a pattern bench run.")
-    parser.add_argument("file", nargs="?", help=f"wrdata file, by default $SIGNOFF_DIR/{FILE}")
-    arguments = parser.parse_args(argv)
-
-    # analyse everything before printing any figure
-    try:
-        figures, notes = analyse(read_wave(source(arguments.file)))
-    except (ReadbackError, ValueError, OSError) as error:
-        print(f"readback: {error}", file=sys.stderr)
-        return 1
-
-    # print the diagnostics, then the figures
-    for note in notes:
-        print(note)
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return wrdata.post(argv, "readback", "pattern", FILE, read_wave, analyse, ReadbackError)
 
 
 if __name__ == "__main__":

@@ -159,20 +159,27 @@ def figure(output, name):
     return value
 
 
-def capacitors(text):
-    """Return [(node, node, F)] of the capacitor lines of a netlist, failing on one that cannot be read."""
+def elements(text, kind):
+    """Return [(node, node, value)] of a netlist's lines of one kind, "C" or "R", failing on one that cannot be read."""
+    what = {"C": ("capacitor", "capacitance"), "R": ("resistor", "resistance")}[kind]
     found = []
     for line in text.split("\n"):
-        if line[:1] not in ("C", "c"):
+        if line[:1].upper() != kind:
             continue
         words = line.split()
         try:
             value = float(words[3])
         except (IndexError, ValueError) as error:
-            raise SimulationError(f"can't read the capacitor line {line!r}") from error
-        if not math.isfinite(value) or value < 0:
-            raise SimulationError(f"the capacitor line {line!r} holds no capacitance")
+            raise SimulationError(f"can't read the {what[0]} line {line!r}") from error
+        if not math.isfinite(value) or value < 0 or (kind == "R" and value == 0):
+            raise SimulationError(f"the {what[0]} line {line!r} holds no {what[1]}")
         found.append((words[1], words[2], value))
+    return found
+
+
+def capacitors(text):
+    """Return [(node, node, F)] of the capacitor lines of a netlist, failing when there is none."""
+    found = elements(text, "C")
     if not found:
         raise SimulationError("the netlist holds no capacitor")
     return found

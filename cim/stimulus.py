@@ -90,10 +90,15 @@ def writes(order):
         # hold WBL high around the ones' window and low around the zeros'
         if ones:
             bitline.append((begin + schedule.WRITE_ONE_NS[0] - 5, begin + schedule.WRITE_ONE_NS[1] + 5))
+    return write_sources(rows, bitline, stop)
+
+
+def write_sources(rows, bitline, stop):
+    """Return the WWL sources of every row, and WBL high in the bitline windows with WBLB its complement."""
     lines = [f"Vwwl{row} wwl{row} 0 {pulses(rows[row], stop)}" for row in range(CELLS)]
     lines.append(f"Vwbl wbl 0 {pulses(bitline, stop)}")
 
-    # drive WBLB as the complement of WBL
+    # drive WBLB as the complement of WBL, high from the start
     complement = []
     last = 0
     for start, end in bitline:
@@ -174,20 +179,25 @@ def deck():
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--check", action="store_true", help="fail when benches/transfer.sp is stale")
+def publish(argv, name, path, text, source):
+    """Write a generated deck, or with --check fail when the committed one differs, and return the exit code."""
+    parser = argparse.ArgumentParser(description=f"Write {path.relative_to(ROOT)} from {source}.")
+    parser.add_argument("--check", action="store_true", help=f"fail when {path.relative_to(ROOT)} is stale")
     arguments = parser.parse_args(argv)
-    text = deck()
+    shown = path.relative_to(ROOT)
     if arguments.check:
-        if not DECK.is_file() or DECK.read_text() != text:
-            print("stimulus: benches/transfer.sp is stale, run python -m cim.stimulus", file=sys.stderr)
+        if not path.is_file() or path.read_text() != text:
+            print(f"{name}: {shown} is stale, run python -m cim.{name}", file=sys.stderr)
             return 1
-        print("stimulus: benches/transfer.sp matches the schedule", flush=True)
+        print(f"{name}: {shown} matches the schedule", flush=True)
         return 0
-    DECK.write_text(text)
-    print(f"stimulus: wrote {DECK.relative_to(ROOT)}", flush=True)
+    path.write_text(text)
+    print(f"{name}: wrote {shown}", flush=True)
     return 0
+
+
+def main(argv=None):
+    return publish(argv, "stimulus", DECK, deck(), "cim/schedule.py")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,8 @@
 """Transfer bench post script"""
 
-import argparse
 import math
-import os
 import sys
 from bisect import bisect_left, bisect_right
-from pathlib import Path
 
 from cim import wrdata
 from cim.inl import worst_set_inl
@@ -191,34 +188,8 @@ def analyse(wave):
     return figures, notes
 
 
-def source(argument):
-    """Return the waveform file named on the command line, or the one in $SIGNOFF_DIR."""
-    if argument:
-        return Path(argument)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise TransferError("no file given and SIGNOFF_DIR is not set")
-    return Path(folder) / FILE
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cim.transfer", description="Judge a transfer bench run.")
-    parser.add_argument("file", nargs="?", help=f"wrdata file, by default $SIGNOFF_DIR/{FILE}")
-    arguments = parser.parse_args(argv)
-
-    # analyse everything before printing any figure
-    try:
-        figures, notes = analyse(read_wave(source(arguments.file)))
-    except (TransferError, ValueError, OSError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        return 1
-
-    # print the diagnostics, then the figures
-    for note in notes:
-        print(note)
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return wrdata.post(argv, "transfer", "transfer", FILE, read_wave, analyse, TransferError)
 
 
 if __name__ == "__main__":

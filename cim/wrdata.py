@@ -1,6 +1,9 @@
 """Reading of ngspice wrdata files"""
 
+import argparse
 import math
+import os
+import sys
 from bisect import bisect_left
 from pathlib import Path
 
@@ -52,3 +55,36 @@ def value_at(times, values, time, error):
         return values[index]
     fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
     return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def source(argument, file, error):
+    """Return the waveform file named on the command line, or the one in $SIGNOFF_DIR."""
+    if argument:
+        return Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise error("no file given and SIGNOFF_DIR is not set")
+    return Path(folder) / file
+
+
+def post(argv, name, bench, file, read, analyse, error):
+    """Run the post script cim.NAME of a bench: judge a waveform, print its notes and figures, return the exit code.
+
+    Nothing is printed as a figure unless the whole waveform could be judged."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m cim.{name}", description=f"Judge a {bench} bench run.")
+    parser.add_argument("file", nargs="?", help=f"wrdata file, by default $SIGNOFF_DIR/{file}")
+    arguments = parser.parse_args(argv)
+
+    # analyse everything before printing any figure
+    try:
+        figures, notes = analyse(read(source(arguments.file, file, error)))
+    except (error, ValueError, OSError) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
+        return 1
+
+    # print the diagnostics, then the figures
+    for note in notes:
+        print(note)
+    for key, value in figures.items():
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
+    return 0

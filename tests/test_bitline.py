@@ -42,7 +42,7 @@ def test_drain_drops_add_the_shared_wiring():
 ])
 def test_bad_networks_fail(text, drains, reason):
     report(f"a network that must fail with {reason!r}")
-    with pytest.raises(BitlineError, match=reason):
+    with pytest.raises((BitlineError, SimulationError), match=reason):
         bitline.drain_resistances(text, "RBL", drains)
 
 
