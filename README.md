@@ -388,8 +388,8 @@ five corners. The bitcell and the column have their layouts too (Bitcell and col
 layout). Every other cell is listed with `layout = ""`, and the block's rows stay open
 in `signoff/pending` until the block is laid out, so the run ends in `SIGNOFF OPEN`.
 
-The extracted op-amp's figures from `signoff run signoff/cim_column.toml` on the
-commit that laid out the op-amp:
+The extracted op-amp's figures from `signoff run signoff/cim_column.toml` in the
+clean-clone CI run of 1bade36:
 
 | Corner | Open-loop gain (dB) | Phase margin (deg) | Noise at 1 MHz (nV/sqrt(Hz)) |
 |---|---|---|---|
@@ -535,7 +535,8 @@ The areas are signoff's figures from the clean-clone CI run of 1c9d74d.
 
 `make bitline` runs `python -m cim.bitline`, which extracts the column with
 `signoff extract`, drives RBL and then RBL_D at 1 MHz with both at VBL, and writes
-`doc/column_layout.rst`. The run that wrote it gave these figures at tt.
+`doc/column_layout.rst`. The run of `make bitline` on the layout of 4767bb1, which wrote
+that page, gave these figures at tt.
 
 | Bitline | Weights | Extracted (fF) | Schematic (fF) |
 |---|---|---|---|
@@ -548,8 +549,8 @@ The schematic has neither drain areas nor wiring, so the block's schematic puts 
 and the extraction gives 17.8 to 32.7 fF over the five corners. The wiring alone is
 14.30 fF on RBL and 13.61 fF on RBL_D. A weight of 1 adds the stack's INNER node to RBL
 through the data device, which is why RBL varies with the stored pattern and RBL_D
-does not. Before the dummy stack had its lines on VSS, RBL_D carried 10.24 fF of
-wiring against 14.30 fF on RBL.
+does not. In an extraction of the layout of 9e3a7c6, before the dummy stack had its
+lines on VSS, RBL_D carried 10.24 fF of wiring against 14.30 fF on RBL.
 
 The rows differ only in where they sit along the bitlines. The resistance from the RBL
 pin to a cell's drain runs from 240.3 Ohm in row 0 to 275.9 Ohm in row 15, most of it
@@ -613,8 +614,8 @@ conversions and the single reads of a 0, so that a few wrong reads cannot move i
 step is the block's own, the whole read of every weight 1 less the offset, over 16.
 The transfer's bow then stays out of every read's deviation, as it does in the INL
 row, which judges it. A step taken from the single reads would put 16 cells' bow on
-the whole read of code 16, which lay 0.34 and 0.37 step above 16 single steps at two
-corners in the first CI run of this bench. A read is wrong when it differs from the
+the whole read of code 16, which lay 0.34 step (tt) and 0.37 step (ss) above 16 single
+steps in the clean-clone CI run of 1c9d74d. A read is wrong when it differs from the
 written pattern by half a step or more. A wrong single read counts one cell, and a
 wrong whole read counts its deviation rounded to whole steps, at least one. The script
 prints `errors`, which the write_read row holds to 0, `step_mv` and `worst_steps`, the
@@ -632,6 +633,18 @@ steps off at every code, two wrong reads in both orders, three stuck cells, a bo
 transfer that reads right, a column stuck at 0, which cannot be judged, and missing,
 garbled or short files.
 
+The clean-clone CI run of 1bade36 read every cell right at every corner on the block's
+schematic.
+
+| Corner | Errors | Step (mV) | Worst read (step) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 0 | 25.51 | 0.078 |
+| ss, 1.62 V, 125 C | 0 | 22.37 | 0.079 |
+| ff, 1.98 V, -40 C | 0 | 29.61 | 0.073 |
+| sf, 1.62 V, -40 C | 0 | 23.67 | 0.080 |
+| fs, 1.62 V, -40 C | 0 | 23.46 | 0.090 |
+| Limit | 0 | | wrong at 0.5 |
+
 A copy of the project whose row 5 takes its write wordline from WWL[6], an address
 fault, read `errors = 4` at tt on the block's schematic, with row 5 wrong in both
 checkerboards and both checkerboards' whole codes one step off. That run was made here
@@ -642,8 +655,8 @@ its extracted item until the block is laid out, so a fault there could catch not
 
 `cim_column` itself has no layout yet, so the block's rows are judged on its
 schematic until the block is laid out. These figures come from `signoff run
-signoff/cim_column.toml` on the commit that laid out the op-amp, whose compensation
-grew from 7 to 9 units after extraction.
+signoff/cim_column.toml` in the clean-clone CI run of 1bade36, with the op-amp's
+compensation at the 9 units that extraction called for.
 
 | Corner | INL (step) | Settling (ns) | Cell step (mV) | Supply (uA) | VCELL step (mV) | VCELL memory (step) |
 |---|---|---|---|---|---|---|
@@ -704,14 +717,20 @@ conversions with a tighter tolerance and with a 0.05 ns step.
 Codes 1 to 5 move by at most 0.11 mV in these runs. The shifts grow with the code,
 so the endpoint fit of the INL removes most of them.
 
-One `signoff run signoff/cim_column.toml` on 8 cores took 355 s for the rows and 462 s
-for the two faults. It holds 395 conversions at the corners, 700 in the mismatch
-samples and 395 more in the settling fault, about 1,500 in all, or about 3,500 CPU
-seconds. The extracted block will cost more per conversion. If it costs k times the
-schematic, the block's sign-off takes about 13.6 k minutes, and CI also holds the
-library's sign-off, the tests and the sizing check, about 12 minutes today. Within
-CI's 60 minutes that leaves room for k up to about 3.5 before the pattern, startup
-and trnoise benches are added. When conversions must be cut, the history cases go
+In the clean-clone CI run of 1bade36, `signoff run signoff/cim_column.toml` on 8
+cores took 1,392 s for the rows and 899 s for the two faults, and the whole CI run
+3,226 s. The run holds 395 conversions at the corners, 700 in the mismatch samples,
+385 in the pattern bench and 395 more in the settling fault, about 1,900 in all. Each
+of the five corner transfer runs took about 10 minutes of wall time with eight runs
+sharing the 8 cores, about three times the 195.8 CPU seconds above, which
+`python -m cim.crosscheck --cpu` measured in an earlier session. signoff starts the
+pattern runs after the transfer runs and the mismatch samples, so they add about 10
+minutes to the rows. The package install, the tests, the sizing check and the
+library's sign-off took about 16 minutes of that CI run.
+
+The CI run stays within the specification's 60 minutes by about 6 minutes, so the
+extracted block cannot run at the schematic's cost per conversion plus the startup
+and trnoise benches without cuts. When conversions must be cut, the history cases go
 first, which saves 27 of the 79 conversions at each corner. The single cells and the
 worst-set method stay.
 
