@@ -27,6 +27,7 @@ CONTACT = rules.LICON_1_SIZE
 HALF = CONTACT // 2
 CONTACT_SPACE = rules.MCON_2_SPACE
 LI_OVER = rules.LI_5_LICON_ENCLOSURE_ONE_WAY
+# Make a contact's li1 pad 350 nm long, so that its area clears li.6 at the least width.
 LI_PAD = 350
 MCON_OVER = rules.MET1_4_MCON_ENCLOSURE
 VIA = rules.VIA_1A_SIZE
@@ -46,12 +47,25 @@ SERIES_GAP = 300
 
 # heights of the bands and rows, in nm from the bottom of a row
 TAP_HEIGHT = CONTACT + 2 * 30
-PTAP_LOW = 150
 TRACK_OVER = MCON_OVER
-STACK_TO_LATCH = 600
-LATCH_GAP = 660
 RAIL_HEIGHT = 310
 LEFT_MARGIN = 150
+
+# Start the p-tap band 150 nm up, so that its implant stays inside the row and the row
+# below's n-well keeps difftap.11 from it.
+PTAP_LOW = 150
+
+# Leave 600 nm between the stack and the latch's nfets for the Q gate's contact, which keeps
+# licon.14 from both strips and its npc more than 0.1 um from both rows of gates.
+STACK_TO_LATCH = 600
+
+# Leave 660 nm between the latch's nfets and pfets for the QB gate's contact and the n-well's
+# edge, which keeps difftap.9 from the nfets and difftap.8 around the pfets.
+LATCH_GAP = 660
+
+# Keep the VCELL contacts 200 nm inside the source gate, so that their li1 keeps li.3 from the
+# li1 that runs down from the stack's VSS contact.
+VCELL_CONTACT_INSET = 200
 
 # widths of the column's supply straps, in nm
 STRAP_WIDTHS = {"VCELL": 300, "VSS": 800, "VDD": 600}
@@ -286,7 +300,7 @@ def stack(plan, backend=None):
     drawing.rect("poly", (plan.data[0], low - end, plan.data[1], high + end))
 
     # VCELL contacts along the source gate, strapped in li1 and met1
-    xs = fit(plan.source[0], plan.source[1], CONTACT, CONTACT_SPACE, 200)
+    xs = fit(plan.source[0], plan.source[1], CONTACT, CONTACT_SPACE, VCELL_CONTACT_INSET)
     middle = (plan.vcell_contact[0] + plan.vcell_contact[1]) // 2
     for x in xs:
         contact_stack(drawing, x + HALF, middle, ["licon", "mcon"])
