@@ -196,9 +196,10 @@ the review of the fixes that it led to. The fixes are part of the plan now.
        not judge device voltages.
      - minor
      - The boosters hold their gates at plain VDD until the start-up detector
-       sees the summing-node common mode near VBL. The startup bench prints
-       the largest gate-source and gate-drain voltage of every switch, and
-       the project's own check holds it to the corner's VDD.
+       sees the summing-node common mode near VBL. The hold does not work at
+       power-up, because READY rises before the op-amp's bias is up. The
+       startup bench prints the largest gate-source and gate-drain voltage of
+       every switch, and the project's own check holds it to the corner's VDD.
      - The boosters' hold in spice/templates/booster.spice, driven by the
        op-amp's READY output. The switch study runs a booster with READY low
        and its switches at 0 V and holds its devices to the corner's VDD
@@ -405,6 +406,13 @@ quarter of Cc was run as well.
        conversion.
      - The startup bench, not written yet. The transfer bench starts with
        two warm-up conversions that are not judged.
+   * - 29
+     - While the cells sink, the sample switch's gate sits more than VDD above
+       the bitline, because the boost follows VBL. Booster, pulse and
+       wordline driver devices exceed VDD on their edges.
+     - serious
+     - None yet.
+     - The startup bench, not written yet.
 
 Finding from a probe of the op-amp
 ----------------------------------

@@ -286,9 +286,11 @@ each output to the source of the stage-1 PMOS cascode on its own side. Part of e
 stage-1 load follows the common-mode feedback, which compares XP and XN with VBL.
 A start-up detector pulls the stage-1 outputs down while both summing nodes sit low,
 and its inverted output READY tells the read-out's boosters that the summing nodes
-have come up. The schematic holds nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices
-only. The four dummies at the ends of the input pair's rows are in it too, because
-the layout draws them.
+have come up. READY also reads high while the op-amp's bias current does not flow
+yet, because the detector's pull-up takes its gate from that current's bias. At
+power-up it therefore rises before the summing nodes have come up. The schematic
+holds nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices only. The four dummies at the
+ends of the input pair's rows are in it too, because the layout draws them.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -449,8 +451,15 @@ holds until the next Reset.
 | `wordline_driver` | Two inverters at VDD from an RWL pin to its row |
 
 Until the op-amp's READY output rises, each booster takes its top plates to VSS in
-place of VBL, so a switch gate comes up to about VDD and not to VBL + VDD. The
+place of VBL, so a switch gate comes up to about VDD and not to VBL + VDD. This
+does not hold at power-up, where READY rises before the op-amp's bias is up and the
+reset and sample switch gates reach about VBL + VDD over summing nodes near VSS. The
 dummies' booster is on only for the pulse after the sample edge.
+
+The first conversions after power-up read wrong until the op-amp's bias and the
+summing nodes have come up. This document gives no power-up order of VDD, IBIAS and
+VBL and no time after which conversions read right, because the startup bench is
+not written.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -461,7 +470,7 @@ dummies' booster is on only for the pulse after the sample edge.
 | RWL[0] to RWL[15] | input | Read wordlines (activations) |
 | WWL[0] to WWL[15] | input | Write wordlines |
 | WBL, WBLB | input | Write bitlines |
-| OUTP, OUTN | output | Held differential output. The code is (OUTP - OUTN) / step |
+| OUTP, OUTN | output | Held differential output. The code is (OUTP - OUTN) / step. Every figure of the op-amp and the block holds with nothing on these pins but the read-out's own Cs. A further load lowers the common-mode loop's phase margin in reset, and a sampling stage or a converter's input on the pins can take it under its limit |
 
 ### Bitcell
 
@@ -747,8 +756,12 @@ worst-set method stay.
   bias copies and the VCELL replica move the cell step of a sample. The worst-set INL does not depend on that gain.
 - Before READY, each booster draws 10 to 40 uA from VBL through the two devices
   that pass VBL to its reference, against the device that holds the reference at
-  VSS (doc/sizing.rst, Switches and boosters). The startup bench, which would show
-  the power-up, is not written yet.
+  VSS (doc/sizing.rst, Switches and boosters). The block's schematic fails
+  device_stress already, at power-up (The column and its read-out) and in normal
+  conversions. While the cells sink, the sample switch's gate sits more than VDD
+  above the bitline, because the boost is referred to VBL and the bitline sits
+  below VBL. On their edges the dummy booster's pump pfet, the sample pulse's NOR
+  and the wordline drivers' output nfets hold more than VDD.
 - The kickback, startup, PSRR, trnoise and offset benches are not written.
 - The block's schematic puts 2.6 to 13.4 fF on each bitline at tt, against 17.8 to
   32.7 fF in the extracted column (The column after extraction). The transfer and
